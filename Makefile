@@ -1,0 +1,46 @@
+# KOMPA-MATCH: one make target a job. `make search` is the main job; `make test` passes the tests.
+# Both set up what they need first (make setup). The kit, ngspice and signoff come with the machine.
+PY ?= python3
+CONFIG := signoff/kompa.toml
+CORNER ?= tt
+
+.PHONY: setup cases gen search bench blocks test signoff pending clean
+
+setup:
+	@command -v ngspice >/dev/null || { echo "setup: ngspice is missing"; exit 1; }
+	@command -v signoff >/dev/null || { echo "setup: signoff is missing (the project's sign-off tool)"; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "setup: the IHP SG13G2 kit is missing under PDK_ROOT"; exit 1; }
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# the benches' stimuli and expected results (generated into tests/cases/)
+cases:
+	$(PY) scripts/gen_cases.py
+
+# the generated SPICE files (the regular structures), from scripts/gen/
+gen:
+	$(PY) scripts/gen/all.py
+
+# the main job: write and search the fixed-seed pattern at tt, one line a cycle against the expected
+search: setup
+	signoff sim $(CONFIG) search --corner $(CORNER)
+	$(PY) benches/post.py search build/signoff/kompa.sim.search/spec/search/$(CORNER)
+
+# one bench at one corner while working: make bench BENCH=access CORNER=ss_cold
+bench: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# every block bench at tt
+blocks: setup
+	$(PY) -m pytest -q tests/test_blocks.py
+
+test: setup
+	$(PY) -m pytest -q -n 8 tests
+
+signoff: setup
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec

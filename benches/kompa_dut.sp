@@ -1,0 +1,44 @@
+* kompa_dut: the macro as every KOMPA-MATCH bench instantiates it: kompa_top and the levels above the leaf
+* blocks, fed from {vdd}, each output loaded by 10 fF. Included by the bench decks.
+.include ../spice/kompa_top.sp
+.include ../spice/kompa_core.sp
+.include ../spice/kompa_popcount.sp
+VDD VDD 0 {vdd}
+XDUT CLK WE SE VALID SLEEP TEST ADDR0 ADDR1 ADDR2 ADDR3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 HIT0 HIT1 HIT2 HIT3 HIT4 HIT5 HIT6 HIT7 HIT8 HIT9 HIT10 HIT11 HIT12 HIT13 HIT14 HIT15 HITANY HITADDR0 HITADDR1 HITADDR2 HITADDR3
++ TDONE TPASS TFAIL0 TFAIL1 TFAIL2 TFAIL3 VDD 0 kompa_top
+CLHIT0 HIT0 0 10f
+CLHIT1 HIT1 0 10f
+CLHIT2 HIT2 0 10f
+CLHIT3 HIT3 0 10f
+CLHIT4 HIT4 0 10f
+CLHIT5 HIT5 0 10f
+CLHIT6 HIT6 0 10f
+CLHIT7 HIT7 0 10f
+CLHIT8 HIT8 0 10f
+CLHIT9 HIT9 0 10f
+CLHIT10 HIT10 0 10f
+CLHIT11 HIT11 0 10f
+CLHIT12 HIT12 0 10f
+CLHIT13 HIT13 0 10f
+CLHIT14 HIT14 0 10f
+CLHIT15 HIT15 0 10f
+CLHITANY HITANY 0 10f
+CLHITADDR0 HITADDR0 0 10f
+CLHITADDR1 HITADDR1 0 10f
+CLHITADDR2 HITADDR2 0 10f
+CLHITADDR3 HITADDR3 0 10f
+CLTDONE TDONE 0 10f
+CLTPASS TPASS 0 10f
+CLTFAIL0 TFAIL0 0 10f
+CLTFAIL1 TFAIL1 0 10f
+CLTFAIL2 TFAIL2 0 10f
+CLTFAIL3 TFAIL3 0 10f
+* Simulator accuracy (notes/sim_speed.md, notes/timestep_too_small.md): gear, reltol 1e-3, chgtol 1e-15 (ten
+* times tighter than ngspice's own: within 3 mV of a tight reference run), trtol 4, abstol 100 pA, 100 pS from
+* every node to ground (rshunt: with 1 pS the search bench stopped at tt at 545.0 ns, and a copy with 100 pS
+* ran on past it, while at fs_hot 100 pS moved the stop from 484.4 to 424.4 ns: it moves stops, not cures them;
+* at most 2.2 uA over the macro's 16,600 nodes at 1.32 V, against about 150 uA of mean active current; the sleep
+* bench, which measures a current of under 1 uA, sets 1 pS again), KLU. The benches that read only
+* logic levels and mean currents raise trtol to 20, and the margin bench to 10, in their own control section; each bench's tran line (or,
+* in the sleep bench, the stimulus's breakpoints) holds the step to 100 ps (notes/timestep_too_small.md).
+.options method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-15 trtol=4 klu rshunt=1e10

@@ -1,0 +1,213 @@
+#!/usr/bin/env python3
+"""Reads what a KOMPA-MATCH bench deck wrote (out.txt, from ngspice's wrdata, in $SIGNOFF_DIR or the folder
+given) and the bench's expected results (tests/cases/BENCH.json), and prints the bench's figures as
+`name = value`. Every figure comes from the simulated waveforms; a missing file, column or sample stops
+the script with a non-zero exit (a check that can't run fails).
+
+Usage: python3 benches/post.py BENCH [RUN_FOLDER]
+"""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+SAMPLE_NS = 18.0          # outputs are read 18 ns after the sampling edge, before the next edge
+SETTLE = 0.1              # "settled": within 10% of the final rail
+
+
+def fail(msg):
+    print(f"post: {msg}", file=sys.stderr)
+    sys.exit(2)
+
+
+def load(run):
+    path = Path(run) / "out.txt"
+    if not path.is_file():
+        fail(f"{path} is missing: the deck wrote no waveforms")
+    with open(path) as f:
+        head = f.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(head) or data.shape[0] < 10:
+        fail(f"{path} has {data.shape} values for {len(head)} names")
+    cols = {name.lower(): data[:, i] for i, name in enumerate(head)}
+    t = cols.pop("time", None)
+    if t is None:
+        fail("out.txt has no time column (set wr_singlescale and wr_vecnames)")
+    return t, cols
+
+
+def col(cols, name):
+    key = f"v({name})".lower()
+    if key not in cols:
+        fail(f"out.txt has no column {key}")
+    return cols[key]
+
+
+def at(t, y, when_ns):
+    when = when_ns * 1e-9
+    if when > t[-1] or when < t[0]:
+        fail(f"no sample at {when_ns} ns (the run ends at {t[-1] * 1e9:.1f} ns)")
+    return float(np.interp(when, t, y))
+
+
+def vdd_of(cols):
+    return float(np.max(col(cols, "clk")))
+
+
+def read_outputs(t, cols, when_ns, vdd):
+    bits = [at(t, col(cols, f"hit{w}"), when_ns) > vdd / 2 for w in range(16)]
+    flags = sum(1 << w for w, b in enumerate(bits) if b)
+    anyhit = int(at(t, col(cols, "hitany"), when_ns) > vdd / 2)
+    addr = sum(1 << i for i in range(4) if at(t, col(cols, f"hitaddr{i}"), when_ns) > vdd / 2)
+    return flags, anyhit, addr
+
+
+def settle_time(t, y, t_from, t_to, vdd):
+    """Last time in (t_from, t_to) at which y enters the 10% band of the rail it ends at; t_from if it never
+    left it."""
+    m = (t >= t_from) & (t <= t_to)
+    tt, yy = t[m], y[m]
+    final_high = yy[-1] > vdd / 2
+    inside = yy >= (1 - SETTLE) * vdd if final_high else yy <= SETTLE * vdd
+    if not inside[-1]:
+        return None
+    outside = np.nonzero(~inside)[0]
+    if len(outside) == 0:
+        return t_from
+    i = outside[-1]
+    lvl = (1 - SETTLE) * vdd if final_high else SETTLE * vdd
+    return float(tt[i] + (lvl - yy[i]) * (tt[i + 1] - tt[i]) / (yy[i + 1] - yy[i]))
+
+
+def clk_edge(t, clk, near_ns, vdd):
+    """The 50% crossing of CLK rising nearest to near_ns."""
+    m = (t > (near_ns - 2) * 1e-9) & (t < (near_ns + 2) * 1e-9)
+    tt, yy = t[m], clk[m]
+    up = np.nonzero((yy[:-1] < vdd / 2) & (yy[1:] >= vdd / 2))[0]
+    if len(up) == 0:
+        fail(f"no rising CLK edge near {near_ns} ns")
+    i = up[0]
+    return float(np.interp(vdd / 2, [yy[i], yy[i + 1]], [tt[i], tt[i + 1]]))
+
+
+def compare(cycles, t, cols, vdd, verbose, skip=()):
+    """Wrong hit flags plus cycles whose HITADDR or HITANY is wrong, over every cycle not in skip."""
+    errors = 0
+    for k, c in enumerate(cycles):
+        if k in skip:
+            continue
+        flags, anyhit, addr = read_outputs(t, cols, c["edge_ns"] + SAMPLE_NS, vdd)
+        wrong = bin(flags ^ c["flags"]).count("1")
+        bad_addr = int(anyhit != c["any"] or (c["any"] and addr != c["addr"]))
+        errors += wrong + bad_addr
+        if verbose:
+            a = c["args"]
+            what = {"W": lambda: f"write {a[0]:2d} 0x{a[1]:03X} valid {a[2]}", "S": lambda: f"search 0x{a[0]:03X}       ",
+                    "I": lambda: "idle                 "}[c["op"]]()
+            print(f"cycle {k:3d} {what}: HIT 0x{flags:04X} any {anyhit} addr {addr:2d} | expected 0x{c['flags']:04X}"
+                  f" any {c['any']} addr {c['addr']:2d} {'ok' if wrong + bad_addr == 0 else 'WRONG'}")
+    return errors
+
+
+def bench_search(info, t, cols, vdd):
+    errors = compare(info["cycles"], t, cols, vdd, verbose=True)
+    # searches read from the waveforms: a search counts only if the run reached its reading instant (compare
+    # stops the script on any cycle the run did not reach, so here that is every search of the pattern)
+    searches = sum(1 for c in info["cycles"] if c["op"] == "S" and c["edge_ns"] + SAMPLE_NS <= t[-1] * 1e9)
+    print(f"errors = {errors}")
+    print(f"searches = {searches}")
+
+
+def bench_access(info, t, cols, vdd):
+    clk = col(cols, "clk")
+    errors = compare(info["cycles"], t, cols, vdd, verbose=True)
+    worst = 0.0
+    for c in info["cycles"]:
+        if c["op"] != "S":
+            continue
+        t0 = clk_edge(t, clk, c["edge_ns"], vdd)
+        for w in range(16):
+            s = settle_time(t, col(cols, f"hit{w}"), t0, (c["edge_ns"] + SAMPLE_NS) * 1e-9, vdd)
+            if s is None:
+                fail(f"HIT{w} has not settled by the end of the cycle at {c['edge_ns']} ns")
+            worst = max(worst, s - t0)
+    print(f"errors = {errors}")
+    print(f"t_access_ns = {worst * 1e9:.4f}")
+
+
+def bench_wake(info, t, cols, vdd):
+    t0 = info["t0_ns"] * 1e-9
+    t_wake = None
+    names = [f"hit{w}" for w in range(16)] + ["hitany"] + [f"hitaddr{i}" for i in range(4)]
+    for k, c in enumerate(info["cycles"]):
+        if compare([c], t, cols, vdd, verbose=True) == 0:
+            ends = [settle_time(t, col(cols, n), c["edge_ns"] * 1e-9, (c["edge_ns"] + SAMPLE_NS) * 1e-9, vdd)
+                    for n in names]
+            if any(e is None for e in ends):
+                fail("an output had not settled by the end of its cycle")
+            t_wake = max(ends) - t0
+            break
+    if t_wake is None:
+        # no correct search in the run: the figure is the end of the run, past the limit
+        t_wake = t[-1] - t0
+    print(f"t_wake_ns = {t_wake * 1e9:.4f}")
+    print(f"vddp_at_wake_mv = {at(t, col(cols, 'xdut.vddp'), info['t0_ns']) * 1e3:.2f}")
+
+
+def bench_sleep(info, t, cols, vdd):
+    cycles, kw = info["cycles"], info["k_wake"]
+    stored = [c for c in cycles[kw + 1:]]
+    readback = compare(stored, t, cols, vdd, verbose=True)
+    late = cycles[kw + 1 + info["late_write_addr"]]
+    late_errors = compare([late], t, cols, vdd, verbose=False)
+    after_wake = compare([cycles[kw]], t, cols, vdd, verbose=False)
+    on, off = info["sleep_on_ns"], info["sleep_off_ns"]
+    in_sleep = 0
+    for when in np.linspace(on + 40, off - 5, 8):
+        f, a, ad = read_outputs(t, cols, when, vdd)
+        in_sleep += bin(f).count("1") + a + bin(ad).count("1")
+    print(f"readback_errors = {readback}")
+    print(f"late_write_errors = {late_errors}")
+    print(f"flags_after_wake_errors = {after_wake}")
+    print(f"outputs_in_sleep_errors = {in_sleep}")
+
+
+def bench_power(info, t, cols, vdd):
+    print(f"errors = {compare(info['cycles'], t, cols, vdd, verbose=False)}")
+
+
+def bench_write(info, t, cols, vdd):
+    errors = 0
+    for k, c in enumerate(info["cycles"]):
+        addr, data, valid = c["args"]
+        code = bin(data).count("1") if valid else 0xF
+        when = c["edge_ns"] + SAMPLE_NS
+        q = sum(1 << b for b in range(12) if at(t, col(cols, f"xdut.xcore.xr{addr}b{b}.q"), when) > vdd / 2)
+        p = sum(1 << j for j in range(4) if at(t, col(cols, f"xdut.xcore.xr{addr}p{j}.q"), when) > vdd / 2)
+        wrong = bin(q ^ data).count("1") + bin(p ^ code).count("1")
+        errors += wrong
+        print(f"cycle {k:2d} write {addr:2d} 0x{data:03X} code {code:2d}: stored 0x{q:03X} code {p:2d} "
+              f"{'ok' if not wrong else 'WRONG'}")
+    print(f"errors = {errors}")
+
+
+def main():
+    if len(sys.argv) < 2:
+        fail("usage: post.py BENCH [RUN_FOLDER]")
+    bench = sys.argv[1]
+    run = sys.argv[2] if len(sys.argv) > 2 else os.environ.get("SIGNOFF_DIR")
+    if not run:
+        fail("no run folder: give one or set SIGNOFF_DIR")
+    info = json.loads((ROOT / "tests" / "cases" / f"{bench}.json").read_text())
+    t, cols = load(run)
+    vdd = vdd_of(cols)
+    {"search": bench_search, "access": bench_access, "wake": bench_wake, "sleep": bench_sleep,
+     "power": bench_power, "write": bench_write}[bench](info, t, cols, vdd)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,89 @@
+* search pattern, seed 20261222: written by scripts/gen_cases.py (generated; do not edit, run make cases)
+VCLK CLK 0 pulse(0 {vdd} 39.950n 0.1n 0.1n 9.9n 20n)
+VWE WE 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 370.0000n {vdd} 370.1000n 0 910.0000n 0 910.1000n {vdd} 930.0000n {vdd} 930.1000n 0 990.0000n 0 990.1000n {vdd} 1010.0000n {vdd} 1010.1000n 0 1050.0000n 0 1050.1000n {vdd} 1070.0000n {vdd} 1070.1000n 0)
+VSE SE 0 pwl(0.0000n 0 370.0000n 0 370.1000n {vdd} 910.0000n {vdd} 910.1000n 0 950.0000n 0 950.1000n {vdd} 990.0000n {vdd} 990.1000n 0 1010.0000n 0 1010.1000n {vdd} 1050.0000n {vdd} 1050.1000n 0 1070.0000n 0 1070.1000n {vdd})
+VVALID VALID 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 230.0000n {vdd} 230.1000n 0 250.0000n 0 250.1000n {vdd} 330.0000n {vdd} 330.1000n 0 350.0000n 0 350.1000n {vdd} 1050.0000n {vdd} 1050.1000n 0 1070.0000n 0 1070.1000n {vdd})
+VADDR0 ADDR0 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 50.0000n {vdd} 50.1000n 0 70.0000n 0 70.1000n {vdd} 90.0000n {vdd} 90.1000n 0 110.0000n 0 110.1000n {vdd} 130.0000n {vdd} 130.1000n 0 150.0000n 0 150.1000n {vdd} 170.0000n {vdd} 170.1000n 0 190.0000n 0 190.1000n {vdd} 210.0000n {vdd} 210.1000n 0 230.0000n 0 230.1000n {vdd} 250.0000n {vdd} 250.1000n 0 270.0000n 0 270.1000n {vdd} 290.0000n {vdd} 290.1000n 0 310.0000n 0 310.1000n {vdd} 330.0000n {vdd} 330.1000n 0 350.0000n 0 350.1000n {vdd} 370.0000n {vdd} 370.1000n 0 910.0000n 0 910.1000n {vdd} 930.0000n {vdd} 930.1000n 0 990.0000n 0 990.1000n {vdd} 1010.0000n {vdd} 1010.1000n 0 1050.0000n 0 1050.1000n {vdd} 1070.0000n {vdd} 1070.1000n 0)
+VADDR1 ADDR1 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 50.0000n {vdd} 50.1000n 0 90.0000n 0 90.1000n {vdd} 130.0000n {vdd} 130.1000n 0 170.0000n 0 170.1000n {vdd} 210.0000n {vdd} 210.1000n 0 250.0000n 0 250.1000n {vdd} 290.0000n {vdd} 290.1000n 0 330.0000n 0 330.1000n {vdd} 370.0000n {vdd} 370.1000n 0 910.0000n 0 910.1000n {vdd} 930.0000n {vdd} 930.1000n 0 990.0000n 0 990.1000n {vdd} 1010.0000n {vdd} 1010.1000n 0 1050.0000n 0 1050.1000n {vdd} 1070.0000n {vdd} 1070.1000n 0)
+VADDR2 ADDR2 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 50.0000n {vdd} 50.1000n 0 130.0000n 0 130.1000n {vdd} 210.0000n {vdd} 210.1000n 0 290.0000n 0 290.1000n {vdd} 370.0000n {vdd} 370.1000n 0 910.0000n 0 910.1000n {vdd} 930.0000n {vdd} 930.1000n 0 990.0000n 0 990.1000n {vdd} 1010.0000n {vdd} 1010.1000n 0)
+VADDR3 ADDR3 0 pwl(0.0000n 0 210.0000n 0 210.1000n {vdd} 370.0000n {vdd} 370.1000n 0)
+VD0 D0 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 50.0000n {vdd} 50.1000n 0 90.0000n 0 90.1000n {vdd} 170.0000n {vdd} 170.1000n 0 230.0000n 0 230.1000n {vdd} 330.0000n {vdd} 330.1000n 0 370.0000n 0 370.1000n {vdd} 410.0000n {vdd} 410.1000n 0 430.0000n 0 430.1000n {vdd} 510.0000n {vdd} 510.1000n 0 570.0000n 0 570.1000n {vdd} 590.0000n {vdd} 590.1000n 0 610.0000n 0 610.1000n {vdd} 630.0000n {vdd} 630.1000n 0 650.0000n 0 650.1000n {vdd} 670.0000n {vdd} 670.1000n 0 690.0000n 0 690.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 890.0000n {vdd} 890.1000n 0 910.0000n 0 910.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 990.0000n {vdd} 990.1000n 0 1030.0000n 0 1030.1000n {vdd})
+VD1 D1 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 130.0000n {vdd} 130.1000n 0 150.0000n 0 150.1000n {vdd} 190.0000n {vdd} 190.1000n 0 210.0000n 0 210.1000n {vdd} 230.0000n {vdd} 230.1000n 0 250.0000n 0 250.1000n {vdd} 290.0000n {vdd} 290.1000n 0 310.0000n 0 310.1000n {vdd} 330.0000n {vdd} 330.1000n 0 370.0000n 0 370.1000n {vdd} 430.0000n {vdd} 430.1000n 0 450.0000n 0 450.1000n {vdd} 490.0000n {vdd} 490.1000n 0 530.0000n 0 530.1000n {vdd} 550.0000n {vdd} 550.1000n 0 570.0000n 0 570.1000n {vdd} 690.0000n {vdd} 690.1000n 0 710.0000n 0 710.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 830.0000n {vdd} 830.1000n 0 850.0000n 0 850.1000n {vdd} 870.0000n {vdd} 870.1000n 0 890.0000n 0 890.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 970.0000n {vdd} 970.1000n 0 1030.0000n 0 1030.1000n {vdd})
+VD2 D2 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 190.0000n {vdd} 190.1000n 0 210.0000n 0 210.1000n {vdd} 250.0000n {vdd} 250.1000n 0 270.0000n 0 270.1000n {vdd} 310.0000n {vdd} 310.1000n 0 330.0000n 0 330.1000n {vdd} 450.0000n {vdd} 450.1000n 0 490.0000n 0 490.1000n {vdd} 550.0000n {vdd} 550.1000n 0 570.0000n 0 570.1000n {vdd} 650.0000n {vdd} 650.1000n 0 670.0000n 0 670.1000n {vdd} 690.0000n {vdd} 690.1000n 0 730.0000n 0 730.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 830.0000n {vdd} 830.1000n 0 870.0000n 0 870.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 990.0000n {vdd} 990.1000n 0 1030.0000n 0 1030.1000n {vdd})
+VD3 D3 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 90.0000n {vdd} 90.1000n 0 110.0000n 0 110.1000n {vdd} 150.0000n {vdd} 150.1000n 0 170.0000n 0 170.1000n {vdd} 190.0000n {vdd} 190.1000n 0 290.0000n 0 290.1000n {vdd} 310.0000n {vdd} 310.1000n 0 330.0000n 0 330.1000n {vdd} 370.0000n {vdd} 370.1000n 0 390.0000n 0 390.1000n {vdd} 410.0000n {vdd} 410.1000n 0 430.0000n 0 430.1000n {vdd} 450.0000n {vdd} 450.1000n 0 490.0000n 0 490.1000n {vdd} 550.0000n {vdd} 550.1000n 0 590.0000n 0 590.1000n {vdd} 610.0000n {vdd} 610.1000n 0 630.0000n 0 630.1000n {vdd} 690.0000n {vdd} 690.1000n 0 730.0000n 0 730.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 870.0000n {vdd} 870.1000n 0 890.0000n 0 890.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 970.0000n {vdd} 970.1000n 0 1030.0000n 0 1030.1000n {vdd} 1090.0000n {vdd} 1090.1000n 0)
+VD4 D4 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 50.0000n {vdd} 50.1000n 0 130.0000n 0 130.1000n {vdd} 150.0000n {vdd} 150.1000n 0 230.0000n 0 230.1000n {vdd} 250.0000n {vdd} 250.1000n 0 270.0000n 0 270.1000n {vdd} 310.0000n {vdd} 310.1000n 0 330.0000n 0 330.1000n {vdd} 370.0000n {vdd} 370.1000n 0 430.0000n 0 430.1000n {vdd} 450.0000n {vdd} 450.1000n 0 490.0000n 0 490.1000n {vdd} 530.0000n {vdd} 530.1000n 0 570.0000n 0 570.1000n {vdd} 590.0000n {vdd} 590.1000n 0 730.0000n 0 730.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 890.0000n {vdd} 890.1000n 0 910.0000n 0 910.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 990.0000n {vdd} 990.1000n 0)
+VD5 D5 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 50.0000n {vdd} 50.1000n 0 230.0000n 0 230.1000n {vdd} 290.0000n {vdd} 290.1000n 0 310.0000n 0 310.1000n {vdd} 370.0000n {vdd} 370.1000n 0 450.0000n 0 450.1000n {vdd} 490.0000n {vdd} 490.1000n 0 510.0000n 0 510.1000n {vdd} 530.0000n {vdd} 530.1000n 0 570.0000n 0 570.1000n {vdd} 590.0000n {vdd} 590.1000n 0 630.0000n 0 630.1000n {vdd} 650.0000n {vdd} 650.1000n 0 730.0000n 0 730.1000n {vdd} 750.0000n {vdd} 750.1000n 0 810.0000n 0 810.1000n {vdd} 830.0000n {vdd} 830.1000n 0 850.0000n 0 850.1000n {vdd} 890.0000n {vdd} 890.1000n 0 910.0000n 0 910.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 970.0000n {vdd} 970.1000n 0)
+VD6 D6 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 110.0000n {vdd} 110.1000n 0 130.0000n 0 130.1000n {vdd} 150.0000n {vdd} 150.1000n 0 210.0000n 0 210.1000n {vdd} 270.0000n {vdd} 270.1000n 0 290.0000n 0 290.1000n {vdd} 330.0000n {vdd} 330.1000n 0 350.0000n 0 350.1000n {vdd} 370.0000n {vdd} 370.1000n 0 410.0000n 0 410.1000n {vdd} 550.0000n {vdd} 550.1000n 0 610.0000n 0 610.1000n {vdd} 690.0000n {vdd} 690.1000n 0 730.0000n 0 730.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 990.0000n {vdd} 990.1000n 0)
+VD7 D7 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 90.0000n {vdd} 90.1000n 0 130.0000n 0 130.1000n {vdd} 150.0000n {vdd} 150.1000n 0 250.0000n 0 250.1000n {vdd} 270.0000n {vdd} 270.1000n 0 330.0000n 0 330.1000n {vdd} 370.0000n {vdd} 370.1000n 0 470.0000n 0 470.1000n {vdd} 550.0000n {vdd} 550.1000n 0 650.0000n 0 650.1000n {vdd} 670.0000n {vdd} 670.1000n 0 730.0000n 0 730.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 830.0000n {vdd} 830.1000n 0 850.0000n 0 850.1000n {vdd} 870.0000n {vdd} 870.1000n 0 890.0000n 0 890.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 970.0000n {vdd} 970.1000n 0)
+VD8 D8 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 110.0000n {vdd} 110.1000n 0 170.0000n 0 170.1000n {vdd} 190.0000n {vdd} 190.1000n 0 210.0000n 0 210.1000n {vdd} 250.0000n {vdd} 250.1000n 0 270.0000n 0 270.1000n {vdd} 350.0000n {vdd} 350.1000n 0 410.0000n 0 410.1000n {vdd} 470.0000n {vdd} 470.1000n 0 530.0000n 0 530.1000n {vdd} 550.0000n {vdd} 550.1000n 0 570.0000n 0 570.1000n {vdd} 690.0000n {vdd} 690.1000n 0 750.0000n 0 750.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 990.0000n {vdd} 990.1000n 0)
+VD9 D9 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 110.0000n {vdd} 110.1000n 0 170.0000n 0 170.1000n {vdd} 190.0000n {vdd} 190.1000n 0 250.0000n 0 250.1000n {vdd} 270.0000n {vdd} 270.1000n 0 290.0000n 0 290.1000n {vdd} 330.0000n {vdd} 330.1000n 0 350.0000n 0 350.1000n {vdd} 370.0000n {vdd} 370.1000n 0 430.0000n 0 430.1000n {vdd} 490.0000n {vdd} 490.1000n 0 510.0000n 0 510.1000n {vdd} 550.0000n {vdd} 550.1000n 0 590.0000n 0 590.1000n {vdd} 690.0000n {vdd} 690.1000n 0 750.0000n 0 750.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 830.0000n {vdd} 830.1000n 0 850.0000n 0 850.1000n {vdd} 870.0000n {vdd} 870.1000n 0 890.0000n 0 890.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 970.0000n {vdd} 970.1000n 0)
+VD10 D10 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 110.0000n {vdd} 110.1000n 0 130.0000n 0 130.1000n {vdd} 150.0000n {vdd} 150.1000n 0 210.0000n 0 210.1000n {vdd} 230.0000n {vdd} 230.1000n 0 270.0000n 0 270.1000n {vdd} 350.0000n {vdd} 350.1000n 0 410.0000n 0 410.1000n {vdd} 470.0000n {vdd} 470.1000n 0 490.0000n 0 490.1000n {vdd} 510.0000n {vdd} 510.1000n 0 530.0000n 0 530.1000n {vdd} 550.0000n {vdd} 550.1000n 0 570.0000n 0 570.1000n {vdd} 590.0000n {vdd} 590.1000n 0 610.0000n 0 610.1000n {vdd} 690.0000n {vdd} 690.1000n 0 750.0000n 0 750.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 830.0000n {vdd} 830.1000n 0 890.0000n 0 890.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 990.0000n {vdd} 990.1000n 0)
+VD11 D11 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 110.0000n {vdd} 110.1000n 0 250.0000n 0 250.1000n {vdd} 270.0000n {vdd} 270.1000n 0 290.0000n 0 290.1000n {vdd} 310.0000n {vdd} 310.1000n 0 330.0000n 0 330.1000n {vdd} 350.0000n {vdd} 350.1000n 0 430.0000n 0 430.1000n {vdd} 450.0000n {vdd} 450.1000n 0 470.0000n 0 470.1000n {vdd} 490.0000n {vdd} 490.1000n 0 530.0000n 0 530.1000n {vdd} 550.0000n {vdd} 550.1000n 0 610.0000n 0 610.1000n {vdd} 690.0000n {vdd} 690.1000n 0 750.0000n 0 750.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 870.0000n {vdd} 870.1000n 0 890.0000n 0 890.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 970.0000n {vdd} 970.1000n 0)
+VSLEEP SLEEP 0 pwl(0.0000n {vdd} 2.0000n {vdd} 2.1000n 0)
+VTEST TEST 0 0
+* starting contents (design review D15): each word the complement of its first write, code XOR 1111
+.ic v(xdut.xcore.xr0b0.q)=1.0 v(xdut.xcore.xr0b0.qb)=0 v(xdut.xcore.xr0b1.q)=0 v(xdut.xcore.xr0b1.qb)=1.0 v(xdut.xcore.xr0b2.q)=0 v(xdut.xcore.xr0b2.qb)=1.0 v(xdut.xcore.xr0b3.q)=0 v(xdut.xcore.xr0b3.qb)=1.0
+.ic v(xdut.xcore.xr0b4.q)=1.0 v(xdut.xcore.xr0b4.qb)=0 v(xdut.xcore.xr0b5.q)=1.0 v(xdut.xcore.xr0b5.qb)=0 v(xdut.xcore.xr0b6.q)=0 v(xdut.xcore.xr0b6.qb)=1.0 v(xdut.xcore.xr0b7.q)=0 v(xdut.xcore.xr0b7.qb)=1.0
+.ic v(xdut.xcore.xr0b8.q)=0 v(xdut.xcore.xr0b8.qb)=1.0 v(xdut.xcore.xr0b9.q)=0 v(xdut.xcore.xr0b9.qb)=1.0 v(xdut.xcore.xr0b10.q)=0 v(xdut.xcore.xr0b10.qb)=1.0 v(xdut.xcore.xr0b11.q)=0 v(xdut.xcore.xr0b11.qb)=1.0
+.ic v(xdut.xcore.xr0p0.q)=0 v(xdut.xcore.xr0p0.qb)=1.0 v(xdut.xcore.xr0p1.q)=1.0 v(xdut.xcore.xr0p1.qb)=0 v(xdut.xcore.xr0p2.q)=1.0 v(xdut.xcore.xr0p2.qb)=0 v(xdut.xcore.xr0p3.q)=0 v(xdut.xcore.xr0p3.qb)=1.0
+.ic v(xdut.xcore.xr1b0.q)=1.0 v(xdut.xcore.xr1b0.qb)=0 v(xdut.xcore.xr1b1.q)=0 v(xdut.xcore.xr1b1.qb)=1.0 v(xdut.xcore.xr1b2.q)=0 v(xdut.xcore.xr1b2.qb)=1.0 v(xdut.xcore.xr1b3.q)=0 v(xdut.xcore.xr1b3.qb)=1.0
+.ic v(xdut.xcore.xr1b4.q)=1.0 v(xdut.xcore.xr1b4.qb)=0 v(xdut.xcore.xr1b5.q)=1.0 v(xdut.xcore.xr1b5.qb)=0 v(xdut.xcore.xr1b6.q)=0 v(xdut.xcore.xr1b6.qb)=1.0 v(xdut.xcore.xr1b7.q)=0 v(xdut.xcore.xr1b7.qb)=1.0
+.ic v(xdut.xcore.xr1b8.q)=0 v(xdut.xcore.xr1b8.qb)=1.0 v(xdut.xcore.xr1b9.q)=0 v(xdut.xcore.xr1b9.qb)=1.0 v(xdut.xcore.xr1b10.q)=0 v(xdut.xcore.xr1b10.qb)=1.0 v(xdut.xcore.xr1b11.q)=0 v(xdut.xcore.xr1b11.qb)=1.0
+.ic v(xdut.xcore.xr1p0.q)=0 v(xdut.xcore.xr1p0.qb)=1.0 v(xdut.xcore.xr1p1.q)=1.0 v(xdut.xcore.xr1p1.qb)=0 v(xdut.xcore.xr1p2.q)=1.0 v(xdut.xcore.xr1p2.qb)=0 v(xdut.xcore.xr1p3.q)=0 v(xdut.xcore.xr1p3.qb)=1.0
+.ic v(xdut.xcore.xr2b0.q)=0 v(xdut.xcore.xr2b0.qb)=1.0 v(xdut.xcore.xr2b1.q)=0 v(xdut.xcore.xr2b1.qb)=1.0 v(xdut.xcore.xr2b2.q)=0 v(xdut.xcore.xr2b2.qb)=1.0 v(xdut.xcore.xr2b3.q)=1.0 v(xdut.xcore.xr2b3.qb)=0
+.ic v(xdut.xcore.xr2b4.q)=1.0 v(xdut.xcore.xr2b4.qb)=0 v(xdut.xcore.xr2b5.q)=1.0 v(xdut.xcore.xr2b5.qb)=0 v(xdut.xcore.xr2b6.q)=0 v(xdut.xcore.xr2b6.qb)=1.0 v(xdut.xcore.xr2b7.q)=1.0 v(xdut.xcore.xr2b7.qb)=0
+.ic v(xdut.xcore.xr2b8.q)=0 v(xdut.xcore.xr2b8.qb)=1.0 v(xdut.xcore.xr2b9.q)=0 v(xdut.xcore.xr2b9.qb)=1.0 v(xdut.xcore.xr2b10.q)=0 v(xdut.xcore.xr2b10.qb)=1.0 v(xdut.xcore.xr2b11.q)=0 v(xdut.xcore.xr2b11.qb)=1.0
+.ic v(xdut.xcore.xr2p0.q)=1.0 v(xdut.xcore.xr2p0.qb)=0 v(xdut.xcore.xr2p1.q)=1.0 v(xdut.xcore.xr2p1.qb)=0 v(xdut.xcore.xr2p2.q)=1.0 v(xdut.xcore.xr2p2.qb)=0 v(xdut.xcore.xr2p3.q)=0 v(xdut.xcore.xr2p3.qb)=1.0
+.ic v(xdut.xcore.xr3b0.q)=0 v(xdut.xcore.xr3b0.qb)=1.0 v(xdut.xcore.xr3b1.q)=0 v(xdut.xcore.xr3b1.qb)=1.0 v(xdut.xcore.xr3b2.q)=0 v(xdut.xcore.xr3b2.qb)=1.0 v(xdut.xcore.xr3b3.q)=0 v(xdut.xcore.xr3b3.qb)=1.0
+.ic v(xdut.xcore.xr3b4.q)=1.0 v(xdut.xcore.xr3b4.qb)=0 v(xdut.xcore.xr3b5.q)=1.0 v(xdut.xcore.xr3b5.qb)=0 v(xdut.xcore.xr3b6.q)=1.0 v(xdut.xcore.xr3b6.qb)=0 v(xdut.xcore.xr3b7.q)=1.0 v(xdut.xcore.xr3b7.qb)=0
+.ic v(xdut.xcore.xr3b8.q)=1.0 v(xdut.xcore.xr3b8.qb)=0 v(xdut.xcore.xr3b9.q)=1.0 v(xdut.xcore.xr3b9.qb)=0 v(xdut.xcore.xr3b10.q)=1.0 v(xdut.xcore.xr3b10.qb)=0 v(xdut.xcore.xr3b11.q)=1.0 v(xdut.xcore.xr3b11.qb)=0
+.ic v(xdut.xcore.xr3p0.q)=1.0 v(xdut.xcore.xr3p0.qb)=0 v(xdut.xcore.xr3p1.q)=1.0 v(xdut.xcore.xr3p1.qb)=0 v(xdut.xcore.xr3p2.q)=0 v(xdut.xcore.xr3p2.qb)=1.0 v(xdut.xcore.xr3p3.q)=1.0 v(xdut.xcore.xr3p3.qb)=0
+.ic v(xdut.xcore.xr4b0.q)=0 v(xdut.xcore.xr4b0.qb)=1.0 v(xdut.xcore.xr4b1.q)=1.0 v(xdut.xcore.xr4b1.qb)=0 v(xdut.xcore.xr4b2.q)=0 v(xdut.xcore.xr4b2.qb)=1.0 v(xdut.xcore.xr4b3.q)=0 v(xdut.xcore.xr4b3.qb)=1.0
+.ic v(xdut.xcore.xr4b4.q)=0 v(xdut.xcore.xr4b4.qb)=1.0 v(xdut.xcore.xr4b5.q)=1.0 v(xdut.xcore.xr4b5.qb)=0 v(xdut.xcore.xr4b6.q)=0 v(xdut.xcore.xr4b6.qb)=1.0 v(xdut.xcore.xr4b7.q)=0 v(xdut.xcore.xr4b7.qb)=1.0
+.ic v(xdut.xcore.xr4b8.q)=1.0 v(xdut.xcore.xr4b8.qb)=0 v(xdut.xcore.xr4b9.q)=1.0 v(xdut.xcore.xr4b9.qb)=0 v(xdut.xcore.xr4b10.q)=0 v(xdut.xcore.xr4b10.qb)=1.0 v(xdut.xcore.xr4b11.q)=1.0 v(xdut.xcore.xr4b11.qb)=0
+.ic v(xdut.xcore.xr4p0.q)=0 v(xdut.xcore.xr4p0.qb)=1.0 v(xdut.xcore.xr4p1.q)=0 v(xdut.xcore.xr4p1.qb)=1.0 v(xdut.xcore.xr4p2.q)=0 v(xdut.xcore.xr4p2.qb)=1.0 v(xdut.xcore.xr4p3.q)=1.0 v(xdut.xcore.xr4p3.qb)=0
+.ic v(xdut.xcore.xr5b0.q)=0 v(xdut.xcore.xr5b0.qb)=1.0 v(xdut.xcore.xr5b1.q)=0 v(xdut.xcore.xr5b1.qb)=1.0 v(xdut.xcore.xr5b2.q)=0 v(xdut.xcore.xr5b2.qb)=1.0 v(xdut.xcore.xr5b3.q)=1.0 v(xdut.xcore.xr5b3.qb)=0
+.ic v(xdut.xcore.xr5b4.q)=1.0 v(xdut.xcore.xr5b4.qb)=0 v(xdut.xcore.xr5b5.q)=1.0 v(xdut.xcore.xr5b5.qb)=0 v(xdut.xcore.xr5b6.q)=1.0 v(xdut.xcore.xr5b6.qb)=0 v(xdut.xcore.xr5b7.q)=1.0 v(xdut.xcore.xr5b7.qb)=0
+.ic v(xdut.xcore.xr5b8.q)=1.0 v(xdut.xcore.xr5b8.qb)=0 v(xdut.xcore.xr5b9.q)=1.0 v(xdut.xcore.xr5b9.qb)=0 v(xdut.xcore.xr5b10.q)=1.0 v(xdut.xcore.xr5b10.qb)=0 v(xdut.xcore.xr5b11.q)=1.0 v(xdut.xcore.xr5b11.qb)=0
+.ic v(xdut.xcore.xr5p0.q)=0 v(xdut.xcore.xr5p0.qb)=1.0 v(xdut.xcore.xr5p1.q)=0 v(xdut.xcore.xr5p1.qb)=1.0 v(xdut.xcore.xr5p2.q)=1.0 v(xdut.xcore.xr5p2.qb)=0 v(xdut.xcore.xr5p3.q)=1.0 v(xdut.xcore.xr5p3.qb)=0
+.ic v(xdut.xcore.xr6b0.q)=1.0 v(xdut.xcore.xr6b0.qb)=0 v(xdut.xcore.xr6b1.q)=0 v(xdut.xcore.xr6b1.qb)=1.0 v(xdut.xcore.xr6b2.q)=0 v(xdut.xcore.xr6b2.qb)=1.0 v(xdut.xcore.xr6b3.q)=0 v(xdut.xcore.xr6b3.qb)=1.0
+.ic v(xdut.xcore.xr6b4.q)=1.0 v(xdut.xcore.xr6b4.qb)=0 v(xdut.xcore.xr6b5.q)=1.0 v(xdut.xcore.xr6b5.qb)=0 v(xdut.xcore.xr6b6.q)=1.0 v(xdut.xcore.xr6b6.qb)=0 v(xdut.xcore.xr6b7.q)=1.0 v(xdut.xcore.xr6b7.qb)=0
+.ic v(xdut.xcore.xr6b8.q)=0 v(xdut.xcore.xr6b8.qb)=1.0 v(xdut.xcore.xr6b9.q)=0 v(xdut.xcore.xr6b9.qb)=1.0 v(xdut.xcore.xr6b10.q)=1.0 v(xdut.xcore.xr6b10.qb)=0 v(xdut.xcore.xr6b11.q)=1.0 v(xdut.xcore.xr6b11.qb)=0
+.ic v(xdut.xcore.xr6p0.q)=0 v(xdut.xcore.xr6p0.qb)=1.0 v(xdut.xcore.xr6p1.q)=1.0 v(xdut.xcore.xr6p1.qb)=0 v(xdut.xcore.xr6p2.q)=0 v(xdut.xcore.xr6p2.qb)=1.0 v(xdut.xcore.xr6p3.q)=1.0 v(xdut.xcore.xr6p3.qb)=0
+.ic v(xdut.xcore.xr7b0.q)=0 v(xdut.xcore.xr7b0.qb)=1.0 v(xdut.xcore.xr7b1.q)=0 v(xdut.xcore.xr7b1.qb)=1.0 v(xdut.xcore.xr7b2.q)=0 v(xdut.xcore.xr7b2.qb)=1.0 v(xdut.xcore.xr7b3.q)=0 v(xdut.xcore.xr7b3.qb)=1.0
+.ic v(xdut.xcore.xr7b4.q)=0 v(xdut.xcore.xr7b4.qb)=1.0 v(xdut.xcore.xr7b5.q)=0 v(xdut.xcore.xr7b5.qb)=1.0 v(xdut.xcore.xr7b6.q)=0 v(xdut.xcore.xr7b6.qb)=1.0 v(xdut.xcore.xr7b7.q)=0 v(xdut.xcore.xr7b7.qb)=1.0
+.ic v(xdut.xcore.xr7b8.q)=0 v(xdut.xcore.xr7b8.qb)=1.0 v(xdut.xcore.xr7b9.q)=0 v(xdut.xcore.xr7b9.qb)=1.0 v(xdut.xcore.xr7b10.q)=0 v(xdut.xcore.xr7b10.qb)=1.0 v(xdut.xcore.xr7b11.q)=0 v(xdut.xcore.xr7b11.qb)=1.0
+.ic v(xdut.xcore.xr7p0.q)=1.0 v(xdut.xcore.xr7p0.qb)=0 v(xdut.xcore.xr7p1.q)=1.0 v(xdut.xcore.xr7p1.qb)=0 v(xdut.xcore.xr7p2.q)=0 v(xdut.xcore.xr7p2.qb)=1.0 v(xdut.xcore.xr7p3.q)=0 v(xdut.xcore.xr7p3.qb)=1.0
+.ic v(xdut.xcore.xr8b0.q)=1.0 v(xdut.xcore.xr8b0.qb)=0 v(xdut.xcore.xr8b1.q)=0 v(xdut.xcore.xr8b1.qb)=1.0 v(xdut.xcore.xr8b2.q)=0 v(xdut.xcore.xr8b2.qb)=1.0 v(xdut.xcore.xr8b3.q)=1.0 v(xdut.xcore.xr8b3.qb)=0
+.ic v(xdut.xcore.xr8b4.q)=1.0 v(xdut.xcore.xr8b4.qb)=0 v(xdut.xcore.xr8b5.q)=1.0 v(xdut.xcore.xr8b5.qb)=0 v(xdut.xcore.xr8b6.q)=0 v(xdut.xcore.xr8b6.qb)=1.0 v(xdut.xcore.xr8b7.q)=1.0 v(xdut.xcore.xr8b7.qb)=0
+.ic v(xdut.xcore.xr8b8.q)=0 v(xdut.xcore.xr8b8.qb)=1.0 v(xdut.xcore.xr8b9.q)=1.0 v(xdut.xcore.xr8b9.qb)=0 v(xdut.xcore.xr8b10.q)=0 v(xdut.xcore.xr8b10.qb)=1.0 v(xdut.xcore.xr8b11.q)=1.0 v(xdut.xcore.xr8b11.qb)=0
+.ic v(xdut.xcore.xr8p0.q)=0 v(xdut.xcore.xr8p0.qb)=1.0 v(xdut.xcore.xr8p1.q)=1.0 v(xdut.xcore.xr8p1.qb)=0 v(xdut.xcore.xr8p2.q)=0 v(xdut.xcore.xr8p2.qb)=1.0 v(xdut.xcore.xr8p3.q)=1.0 v(xdut.xcore.xr8p3.qb)=0
+.ic v(xdut.xcore.xr9b0.q)=0 v(xdut.xcore.xr9b0.qb)=1.0 v(xdut.xcore.xr9b1.q)=1.0 v(xdut.xcore.xr9b1.qb)=0 v(xdut.xcore.xr9b2.q)=0 v(xdut.xcore.xr9b2.qb)=1.0 v(xdut.xcore.xr9b3.q)=1.0 v(xdut.xcore.xr9b3.qb)=0
+.ic v(xdut.xcore.xr9b4.q)=0 v(xdut.xcore.xr9b4.qb)=1.0 v(xdut.xcore.xr9b5.q)=0 v(xdut.xcore.xr9b5.qb)=1.0 v(xdut.xcore.xr9b6.q)=0 v(xdut.xcore.xr9b6.qb)=1.0 v(xdut.xcore.xr9b7.q)=1.0 v(xdut.xcore.xr9b7.qb)=0
+.ic v(xdut.xcore.xr9b8.q)=0 v(xdut.xcore.xr9b8.qb)=1.0 v(xdut.xcore.xr9b9.q)=1.0 v(xdut.xcore.xr9b9.qb)=0 v(xdut.xcore.xr9b10.q)=1.0 v(xdut.xcore.xr9b10.qb)=0 v(xdut.xcore.xr9b11.q)=1.0 v(xdut.xcore.xr9b11.qb)=0
+.ic v(xdut.xcore.xr9p0.q)=0 v(xdut.xcore.xr9p0.qb)=1.0 v(xdut.xcore.xr9p1.q)=0 v(xdut.xcore.xr9p1.qb)=1.0 v(xdut.xcore.xr9p2.q)=0 v(xdut.xcore.xr9p2.qb)=1.0 v(xdut.xcore.xr9p3.q)=0 v(xdut.xcore.xr9p3.qb)=1.0
+.ic v(xdut.xcore.xr10b0.q)=0 v(xdut.xcore.xr10b0.qb)=1.0 v(xdut.xcore.xr10b1.q)=0 v(xdut.xcore.xr10b1.qb)=1.0 v(xdut.xcore.xr10b2.q)=1.0 v(xdut.xcore.xr10b2.qb)=0 v(xdut.xcore.xr10b3.q)=1.0 v(xdut.xcore.xr10b3.qb)=0
+.ic v(xdut.xcore.xr10b4.q)=1.0 v(xdut.xcore.xr10b4.qb)=0 v(xdut.xcore.xr10b5.q)=0 v(xdut.xcore.xr10b5.qb)=1.0 v(xdut.xcore.xr10b6.q)=0 v(xdut.xcore.xr10b6.qb)=1.0 v(xdut.xcore.xr10b7.q)=0 v(xdut.xcore.xr10b7.qb)=1.0
+.ic v(xdut.xcore.xr10b8.q)=1.0 v(xdut.xcore.xr10b8.qb)=0 v(xdut.xcore.xr10b9.q)=0 v(xdut.xcore.xr10b9.qb)=1.0 v(xdut.xcore.xr10b10.q)=1.0 v(xdut.xcore.xr10b10.qb)=0 v(xdut.xcore.xr10b11.q)=0 v(xdut.xcore.xr10b11.qb)=1.0
+.ic v(xdut.xcore.xr10p0.q)=0 v(xdut.xcore.xr10p0.qb)=1.0 v(xdut.xcore.xr10p1.q)=0 v(xdut.xcore.xr10p1.qb)=1.0 v(xdut.xcore.xr10p2.q)=0 v(xdut.xcore.xr10p2.qb)=1.0 v(xdut.xcore.xr10p3.q)=1.0 v(xdut.xcore.xr10p3.qb)=0
+.ic v(xdut.xcore.xr11b0.q)=0 v(xdut.xcore.xr11b0.qb)=1.0 v(xdut.xcore.xr11b1.q)=0 v(xdut.xcore.xr11b1.qb)=1.0 v(xdut.xcore.xr11b2.q)=0 v(xdut.xcore.xr11b2.qb)=1.0 v(xdut.xcore.xr11b3.q)=1.0 v(xdut.xcore.xr11b3.qb)=0
+.ic v(xdut.xcore.xr11b4.q)=0 v(xdut.xcore.xr11b4.qb)=1.0 v(xdut.xcore.xr11b5.q)=0 v(xdut.xcore.xr11b5.qb)=1.0 v(xdut.xcore.xr11b6.q)=1.0 v(xdut.xcore.xr11b6.qb)=0 v(xdut.xcore.xr11b7.q)=1.0 v(xdut.xcore.xr11b7.qb)=0
+.ic v(xdut.xcore.xr11b8.q)=0 v(xdut.xcore.xr11b8.qb)=1.0 v(xdut.xcore.xr11b9.q)=1.0 v(xdut.xcore.xr11b9.qb)=0 v(xdut.xcore.xr11b10.q)=0 v(xdut.xcore.xr11b10.qb)=1.0 v(xdut.xcore.xr11b11.q)=1.0 v(xdut.xcore.xr11b11.qb)=0
+.ic v(xdut.xcore.xr11p0.q)=0 v(xdut.xcore.xr11p0.qb)=1.0 v(xdut.xcore.xr11p1.q)=0 v(xdut.xcore.xr11p1.qb)=1.0 v(xdut.xcore.xr11p2.q)=0 v(xdut.xcore.xr11p2.qb)=1.0 v(xdut.xcore.xr11p3.q)=1.0 v(xdut.xcore.xr11p3.qb)=0
+.ic v(xdut.xcore.xr12b0.q)=0 v(xdut.xcore.xr12b0.qb)=1.0 v(xdut.xcore.xr12b1.q)=1.0 v(xdut.xcore.xr12b1.qb)=0 v(xdut.xcore.xr12b2.q)=0 v(xdut.xcore.xr12b2.qb)=1.0 v(xdut.xcore.xr12b3.q)=0 v(xdut.xcore.xr12b3.qb)=1.0
+.ic v(xdut.xcore.xr12b4.q)=0 v(xdut.xcore.xr12b4.qb)=1.0 v(xdut.xcore.xr12b5.q)=1.0 v(xdut.xcore.xr12b5.qb)=0 v(xdut.xcore.xr12b6.q)=0 v(xdut.xcore.xr12b6.qb)=1.0 v(xdut.xcore.xr12b7.q)=1.0 v(xdut.xcore.xr12b7.qb)=0
+.ic v(xdut.xcore.xr12b8.q)=0 v(xdut.xcore.xr12b8.qb)=1.0 v(xdut.xcore.xr12b9.q)=0 v(xdut.xcore.xr12b9.qb)=1.0 v(xdut.xcore.xr12b10.q)=0 v(xdut.xcore.xr12b10.qb)=1.0 v(xdut.xcore.xr12b11.q)=0 v(xdut.xcore.xr12b11.qb)=1.0
+.ic v(xdut.xcore.xr12p0.q)=0 v(xdut.xcore.xr12p0.qb)=1.0 v(xdut.xcore.xr12p1.q)=1.0 v(xdut.xcore.xr12p1.qb)=0 v(xdut.xcore.xr12p2.q)=1.0 v(xdut.xcore.xr12p2.qb)=0 v(xdut.xcore.xr12p3.q)=0 v(xdut.xcore.xr12p3.qb)=1.0
+.ic v(xdut.xcore.xr13b0.q)=0 v(xdut.xcore.xr13b0.qb)=1.0 v(xdut.xcore.xr13b1.q)=0 v(xdut.xcore.xr13b1.qb)=1.0 v(xdut.xcore.xr13b2.q)=1.0 v(xdut.xcore.xr13b2.qb)=0 v(xdut.xcore.xr13b3.q)=1.0 v(xdut.xcore.xr13b3.qb)=0
+.ic v(xdut.xcore.xr13b4.q)=1.0 v(xdut.xcore.xr13b4.qb)=0 v(xdut.xcore.xr13b5.q)=0 v(xdut.xcore.xr13b5.qb)=1.0 v(xdut.xcore.xr13b6.q)=0 v(xdut.xcore.xr13b6.qb)=1.0 v(xdut.xcore.xr13b7.q)=1.0 v(xdut.xcore.xr13b7.qb)=0
+.ic v(xdut.xcore.xr13b8.q)=0 v(xdut.xcore.xr13b8.qb)=1.0 v(xdut.xcore.xr13b9.q)=0 v(xdut.xcore.xr13b9.qb)=1.0 v(xdut.xcore.xr13b10.q)=0 v(xdut.xcore.xr13b10.qb)=1.0 v(xdut.xcore.xr13b11.q)=1.0 v(xdut.xcore.xr13b11.qb)=0
+.ic v(xdut.xcore.xr13p0.q)=0 v(xdut.xcore.xr13p0.qb)=1.0 v(xdut.xcore.xr13p1.q)=0 v(xdut.xcore.xr13p1.qb)=1.0 v(xdut.xcore.xr13p2.q)=0 v(xdut.xcore.xr13p2.qb)=1.0 v(xdut.xcore.xr13p3.q)=1.0 v(xdut.xcore.xr13p3.qb)=0
+.ic v(xdut.xcore.xr14b0.q)=1.0 v(xdut.xcore.xr14b0.qb)=0 v(xdut.xcore.xr14b1.q)=1.0 v(xdut.xcore.xr14b1.qb)=0 v(xdut.xcore.xr14b2.q)=0 v(xdut.xcore.xr14b2.qb)=1.0 v(xdut.xcore.xr14b3.q)=0 v(xdut.xcore.xr14b3.qb)=1.0
+.ic v(xdut.xcore.xr14b4.q)=0 v(xdut.xcore.xr14b4.qb)=1.0 v(xdut.xcore.xr14b5.q)=0 v(xdut.xcore.xr14b5.qb)=1.0 v(xdut.xcore.xr14b6.q)=1.0 v(xdut.xcore.xr14b6.qb)=0 v(xdut.xcore.xr14b7.q)=0 v(xdut.xcore.xr14b7.qb)=1.0
+.ic v(xdut.xcore.xr14b8.q)=0 v(xdut.xcore.xr14b8.qb)=1.0 v(xdut.xcore.xr14b9.q)=1.0 v(xdut.xcore.xr14b9.qb)=0 v(xdut.xcore.xr14b10.q)=0 v(xdut.xcore.xr14b10.qb)=1.0 v(xdut.xcore.xr14b11.q)=0 v(xdut.xcore.xr14b11.qb)=1.0
+.ic v(xdut.xcore.xr14p0.q)=0 v(xdut.xcore.xr14p0.qb)=1.0 v(xdut.xcore.xr14p1.q)=0 v(xdut.xcore.xr14p1.qb)=1.0 v(xdut.xcore.xr14p2.q)=0 v(xdut.xcore.xr14p2.qb)=1.0 v(xdut.xcore.xr14p3.q)=0 v(xdut.xcore.xr14p3.qb)=1.0
+.ic v(xdut.xcore.xr15b0.q)=1.0 v(xdut.xcore.xr15b0.qb)=0 v(xdut.xcore.xr15b1.q)=1.0 v(xdut.xcore.xr15b1.qb)=0 v(xdut.xcore.xr15b2.q)=0 v(xdut.xcore.xr15b2.qb)=1.0 v(xdut.xcore.xr15b3.q)=0 v(xdut.xcore.xr15b3.qb)=1.0
+.ic v(xdut.xcore.xr15b4.q)=0 v(xdut.xcore.xr15b4.qb)=1.0 v(xdut.xcore.xr15b5.q)=0 v(xdut.xcore.xr15b5.qb)=1.0 v(xdut.xcore.xr15b6.q)=0 v(xdut.xcore.xr15b6.qb)=1.0 v(xdut.xcore.xr15b7.q)=0 v(xdut.xcore.xr15b7.qb)=1.0
+.ic v(xdut.xcore.xr15b8.q)=1.0 v(xdut.xcore.xr15b8.qb)=0 v(xdut.xcore.xr15b9.q)=0 v(xdut.xcore.xr15b9.qb)=1.0 v(xdut.xcore.xr15b10.q)=1.0 v(xdut.xcore.xr15b10.qb)=0 v(xdut.xcore.xr15b11.q)=1.0 v(xdut.xcore.xr15b11.qb)=0
+.ic v(xdut.xcore.xr15p0.q)=0 v(xdut.xcore.xr15p0.qb)=1.0 v(xdut.xcore.xr15p1.q)=0 v(xdut.xcore.xr15p1.qb)=1.0 v(xdut.xcore.xr15p2.q)=0 v(xdut.xcore.xr15p2.qb)=1.0 v(xdut.xcore.xr15p3.q)=1.0 v(xdut.xcore.xr15p3.qb)=0
+.ic v(xdut.xhdr.x)=1.0 v(xdut.xhdr.xb)=0 v(xdut.xhdr.hg)=1.0

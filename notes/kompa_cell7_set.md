@@ -1,0 +1,33 @@
+# kompa_cell7: the set phase stalls when WL rises before WS drops (cold corners)
+
+Seen: kompa_row_tb, write 0x000 -> 0xFFF. With the architecture's order (WL up with BL high, then WS
+low) the set took 0.8-1.7 ns at tt (first sizes) and never completed within a 3 ns WS pulse at
+sf_cold and ss_cold (write_errors = 55).
+
+Cause: with WS at 0 V the QB-side PMOS can pull QB down only to about Q + |Vtp| (body at VDD). With
+WL and BL high first, the access lifts Q to about 0.3 V against the Q-side pull-down, so QB stalls
+near 0.85 V, the Q-side pull-down stays on, and Q stays below the QB-side NMOS threshold: the loop
+regenerates slowly at tt and not at all when Vt is high (cold).
+
+Fix (attempt 1): access widened to 0.5u, QB-side PMOS to Lmin (tt: 1.3 -> 0.8 ns). Attempt 2: drop WS
+first, raise WL 0.5 ns later (BL high): QB falls to |Vtp| while Q is held at 0 with nothing fighting,
+then the access lifts Q against a pull-down that is almost off. tt 0.20 ns after WL, sf_cold 1.04 ns,
+passes at tt, sf_cold (and fs_hot, ff_hot with the old order). The decoder/timing order must become
+"WS low, then WL up with BL high"; both benches use it.
+
+Still open: ss_cold (mos_ss, 1.08 V, -40 C) fails the set phase even with WS first (write_errors = 55
+at a 3 ns pulse). Two attempts recorded; next: a stronger QB-side PMOS (W 0.3u) and a longer WS pulse,
+then check the QB floor against the Q-side NMOS threshold at ss_cold.
+
+In the macro (kompa_timing's write phases: WS low for two delay elements, WL up after the first):
+`signoff sim signoff/kompa.toml write --corner sf_cold` (commit 4e2d5ba) stored 0x008 for 0xFFF and
+0xBD6 for 0xFFF in another row: 30 wrong bits, every one a 1 that the set phase did not make, while
+every 0 and every parameter code was right; fs_hot: 0 wrong bits. Cause: WL is high for only about one
+delay element (about 1.1 ns at sf_cold) while WS is low, and the block bench needs 1.04 ns from WL rising
+at sf_cold.
+
+Attempt 3 (fix): WS is held low for three delay elements with WL up after the first, so WL is up for two
+(about 2.2 ns at sf_cold) with WS down; BLDEN and the end of WL come one element later (kompa_timing; its
+block bench passes at tt). The write bench at sf_cold (a copy of its `signoff sim` run with the benches'
+final options) and at fs_hot: 0 wrong bits each. ss_cold has not been run in the write bench; the search
+bench at ss_cold writes every word and is in CI's sign-off run.

@@ -1,0 +1,82 @@
+# Whole-macro runs were too slow for CI
+
+Seen: CI's whole sign-off run (commit 4b1b386) did not finish in 116 minutes. The macro is 4787 PSP103
+devices; a run spent about 90% of its time loading the matrix (the model's evaluation), about 2.5 s of CPU
+for each simulated ns, and the search bench simulates 1130 ns at five corners and once more for the
+planted fault.
+
+Measured (ngspice 45, one thread; the margin deck at tt, sample 1, 24 ns; the search deck's first 200 ns
+at tt; CPU seconds of the whole run):
+
+| options | margin s | REF mV | DML0 mV | DML1 mV | search 200 ns s |
+|---|---|---|---|---|---|
+| reference: gear, reltol 1e-4, chgtol 1e-16, trtol 1, 10 ps steps | 593 | 568.4 | 76.4 | 1118.2 | |
+| gear, reltol 1e-3, chgtol 1e-15 (Sparse 1.3, the old benches) | 129 | 567.4 | 76.2 | 1115.1 | 644 |
+| the same with KLU | 108 | 567.4 | 76.2 | 1115.1 | 518 |
+| KLU, chgtol 1e-14 (ngspice's own) | 63 | 564.3 | 77.6 | 1089.4 | 273 (1) |
+| KLU, trap | 80 | 562.1 | 66.3 | 1103.3 | 350 |
+| KLU, gear, trtol 20 | 68 | 562.3 | 66.4 | 1073.2 | 183 |
+
+(1) on a copy whose header had its weak pull-up as four 1 um devices (a version later dropped); the
+unchanged netlist stopped at 0.6 ns with 'timestep too small' (notes/timestep_too_small.md). Trap with trtol 10 stopped with 'timestep too small' in the margin deck.
+
+Cause: the benches ran with ngspice's Sparse 1.3 solver (KLU is built in but not the default here) and a
+charge tolerance ten times tighter than ngspice's own everywhere, which the functional benches do not need.
+
+Fix: every bench names KLU (the same results as Sparse 1.3, about 20% sooner). ngspice's own chgtol of
+1e-14, which would have halved the functional benches' time, stopped most runs (notes/timestep_too_small.md),
+so every bench keeps chgtol 1e-15 and adds trtol 4, which costs time again. Trap and a looser trtol were not
+taken: trap stalled, and trtol 20 moved DML0 by 10 mV. The sleep bench lets its steps grow to 2 ns through
+the quiet microseconds of sleep. Not met: the issue's 60 minutes for CI; from the figures above the whole
+sign-off run needs about two hours on 8 cores (five search runs of about 50 minutes, 60 margin samples,
+then the planted fault's search run), and tests/test_signoff.py allows it 175 minutes.
+
+# CI's whole run still did not finish in its two hours
+
+Seen: CI's clean-clone run of commit 7d6e78a was stopped at 7200 s inside `make test`, before the sign-off
+run ended. Cause, measured in this session and the one before (ngspice 45, one thread a run; Newton iterations, which set the
+time: about 25 ms each with one run on the machine and about 60 ms each with eight or more at once):
+
+| the search deck's first 150 ns at tt | iterations | timepoints |
+|---|---|---|
+| trtol 4, breakpoints every 20 ps for 6 ns after the wake (the benches of 7d6e78a) | 18,442 | 5,461 |
+| trtol 20, breakpoints every 200 ps after the wake | 8,177 | 1,940 |
+| the same with vntol 1e-4 | 7,870 | 1,957 |
+| trtol 50, breakpoints every 200 ps after the wake | 5,024 | 927 |
+| trtol 20, largest step 100 ps, no breakpoints | 9,169 | 2,500 |
+| trtol 50, largest step 100 ps, no breakpoints | 7,209 | 1,868 |
+
+| the margin deck at ff_hot, sample 1, largest step 100 ps | iterations | match_mv | mismatch_mv |
+|---|---|---|---|
+| trtol 4 | 3,739 | 450.3 | 608.0 |
+| trtol 10 | 2,692 | 450.1 | 602.0 |
+| trtol 20 | 1,921 | 455.1 | 566.0 |
+
+On the sleep deck's first 60 ns at ff_hot (trtol 20, largest step 100 ps: 3,274 iterations), abstol 1e-9
+(3,249), abstol 1e-8 (3,081), vntol 1e-5 (3,175), reltol 2e-3 (2,696) and trap (2,813) gained little;
+trtol 50 with reltol 2e-3 stopped at 43.9 ns even with the 100 ps largest step.
+
+The breakpoints every 20 ps after each wake cost about 1,300 timepoints a wake (ngspice cuts its step to a
+tenth of the gap after each breakpoint): two thirds of the margin bench's run. reltol 2e-3 stopped the
+search deck at 84, 125 and 144 ns (tt, ss_cold, sf_cold); trtol 50 and trtol 20 with the 2 ns largest step
+stopped runs too (notes/timestep_too_small.md, item 8).
+
+Fix: no breakpoints after the wakes; the largest step is 100 ps in every busy span (which also removes the
+stops); the benches that read logic levels and mean currents (search, write, wake, sleep, power) run with
+trtol 20, the margin bench with trtol 10 and the access bench with trtol 4; tests/test_signoff.py allows the sign-off run 110
+minutes, inside CI's two hours.
+
+Not met: CI's clean-clone run of commit f2cadf4, stopped by hand after 52 minutes, ran the five search runs,
+the access run and then the 60 margin samples (two or three at once) first, eight runs in all at a time;
+the margin samples were done after about 45 minutes, and the search runs, which stopped (notes/
+timestep_too_small.md, item 9), had reached 464 to 545 ns of their 1130 ns after 30 to 36 minutes. A search
+run that goes to its end would so take about 75 minutes with eight runs at once, and the planted fault adds
+one more: the whole run needs about two hours, against the issue's 60 minutes and CI's two hours. What would
+cut it further: fewer Newton iterations per ns in the search bench (about 57 at trtol 20 with 100 ps steps),
+or a warm start for the margin samples in place of their power-up (about 40% of each).
+
+# The power bench printed no figure
+
+Seen: `signoff sim signoff/kompa.toml power --corner tt` (commit 6d8f233) ran to its end and printed
+i_avg = -146.5 uA, but p_active_mw failed: 'no such vector as v(vdd)'. Cause: the deck's save list held
+i(VDD) and not v(VDD), which its v_dd measure reads. Fix: v(VDD) is saved; not rerun in that session.
