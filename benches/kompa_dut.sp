@@ -33,12 +33,10 @@ CLTFAIL0 TFAIL0 0 10f
 CLTFAIL1 TFAIL1 0 10f
 CLTFAIL2 TFAIL2 0 10f
 CLTFAIL3 TFAIL3 0 10f
-* Simulator accuracy (notes/sim_speed.md, notes/timestep_too_small.md): gear, reltol 1e-3, chgtol 1e-15 (ten
-* times tighter than ngspice's own: within 3 mV of a tight reference run), trtol 4, abstol 100 pA, 100 pS from
-* every node to ground (rshunt: with 1 pS the search bench stopped at tt at 545.0 ns, and a copy with 100 pS
-* ran on past it, while at fs_hot 100 pS moved the stop from 484.4 to 424.4 ns: it moves stops, not cures them;
-* at most 2.2 uA over the macro's 16,600 nodes at 1.32 V, against about 150 uA of mean active current; the sleep
-* bench, which measures a current of under 1 uA, sets 1 pS again), KLU. The benches that read only
-* logic levels and mean currents raise trtol to 20, and the margin bench to 10, in their own control section; each bench's tran line (or,
-* in the sleep bench, the stimulus's breakpoints) holds the step to 100 ps (notes/timestep_too_small.md).
-.options method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-15 trtol=4 klu rshunt=1e10
+* Simulator accuracy (notes/timestep_too_small.md, notes/sim_speed.md): Gear integration, reltol 1e-3, and
+* ngspice's own truncation-error and charge tolerances (trtol 7, chgtol 1e-14); abstol 100 pA; 100 pS from every
+* node to ground (rshunt: at most 2.2 uA over the macro's 16,600 nodes at 1.32 V, against about 150 uA of mean
+* active current); KLU. Each bench's tran line names its largest step. With these settings the search pattern
+* at tt ran to its end with every flag right; tighter charge tolerances with a looser trtol, and trap, stopped
+* with 'timestep too small' after a search edge.
+.options method=gear reltol=1e-3 abstol=1e-10 klu rshunt=1e10

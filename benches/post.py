@@ -114,10 +114,24 @@ def compare(cycles, t, cols, vdd, verbose, skip=()):
 
 
 def bench_search(info, t, cols, vdd):
-    errors = compare(info["cycles"], t, cols, vdd, verbose=True)
-    # searches read from the waveforms: a search counts only if the run reached its reading instant (compare
-    # stops the script on any cycle the run did not reach, so here that is every search of the pattern)
-    searches = sum(1 for c in info["cycles"] if c["op"] == "S" and c["edge_ns"] + SAMPLE_NS <= t[-1] * 1e9)
+    """The deck's checker stops the run at the first cycle whose outputs disagree with the expected ones near
+    their reading instant. A run that ended before the pattern's last reading is therefore one the checker
+    stopped (any other early end is an ngspice error, which voids the run): its errors are counted over the
+    cycles it reached, the stopping cycle counted wrong even if its outputs had settled by the reading
+    instant, and searches counts only the searches it reached."""
+    end_ns = t[-1] * 1e9
+    reached = [c for c in info["cycles"] if c["edge_ns"] + SAMPLE_NS <= end_ns]
+    errors = compare(reached, t, cols, vdd, verbose=True)
+    searches = sum(1 for c in reached if c["op"] == "S")
+    if len(reached) < len(info["cycles"]):
+        k = min(range(len(info["cycles"])), key=lambda i: abs(info["cycles"][i]["edge_ns"] + SAMPLE_NS - end_ns))
+        near = abs(info["cycles"][k]["edge_ns"] + SAMPLE_NS - end_ns) < 2.0
+        if not near or col(cols, "chk")[-1] < 0.25:
+            fail(f"the run ended at {end_ns:.1f} ns, not at a reading instant with the checker set: not a checker stop")
+        if k >= len(reached) or compare([info["cycles"][k]], t, cols, vdd, verbose=False) == 0:
+            errors += 1
+        print(f"stopped by the checker at {end_ns:.1f} ns, at the reading of cycle {k}, which counts as wrong;"
+              f" the {len(info['cycles']) - k - 1} cycles after it were not run")
     print(f"errors = {errors}")
     print(f"searches = {searches}")
 

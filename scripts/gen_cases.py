@@ -31,6 +31,7 @@ def search():
     stim = kc.stimulus(cycles, title=f"search pattern, seed {seed}")
     stim += "* starting contents (design review D15): each word the complement of its first write, code XOR 1111\n"
     stim += kc.initial_contents(pw, pc)
+    stim += kc.checker(cycles, kc.T_FIRST, kc.Macro(pw, pc))
     info = {"bench": "search", "seed": seed, "t_first_ns": kc.T_FIRST * 1e9,
             "cycles": cycle_info(cycles, kc.T_FIRST, kc.Macro(pw, pc))}
     write("search", stim, info)

@@ -136,6 +136,31 @@ def step_guard(spans, spacing=0.25e-9):
     return "VGUARD guard 0 pwl(" + "\n+ ".join(rows) + ")\nRGUARD guard 0 1k"
 
 
+def checker(cycles, t_first=T_FIRST, macro=None, read_after=18e-9):
+    """Source lines of the search bench's checker: the expected outputs as PWL sources that change at the
+    falling CLK edge of each cycle (the same instants as CLK's own corners, so they add no breakpoints), and
+    a behavioural node chk that is near 0 while every output agrees with its expected level and near 1 or
+    more when one does not, weighted by a smooth strobe about each reading instant (cos^200 of the cycle's
+    phase: above 1% only within about 1 ns of edge + 18 ns). The deck stops the run when chk passes 0.25:
+    a wrong cycle ends the run there (its errors are counted up to that cycle), so a run with a fault costs
+    only the cycles up to its first wrong one. It reads the outputs and drives only its own node."""
+    exp = expected(cycles, macro)
+    outs = {f"HIT{w}": [(e[0] >> w) & 1 for e in exp] for w in range(WORDS)}
+    outs["HITANY"] = [e[1] for e in exp]
+    outs.update({f"HITADDR{i}": [(e[2] >> i) & 1 for e in exp] for i in range(4)})
+    lines = ["* checker: expected outputs, changing at each cycle's falling CLK edge; chk flags a wrong output"]
+    for name, levels in outs.items():
+        pts = [(edge_time(k, t_first) + PERIOD / 2 - EDGE / 2, lv) for k, lv in enumerate(levels)]
+        lines.append(f"VX{name} x_{name.lower()} 0 pwl({pwl(pts)})")
+    t_read = t_first + read_after
+    terms = [f"(v({n})-v(x_{n.lower()}))*(v({n})-v(x_{n.lower()}))" for n in [f"HIT{w}" for w in range(WORDS)] + ["HITANY"]]
+    terms += [f"v(x_hitany)/vdd*(v(HITADDR{i})-v(x_hitaddr{i}))*(v(HITADDR{i})-v(x_hitaddr{i}))" for i in range(4)]
+    body = "\n+ + ".join(" + ".join(terms[i:i + 4]) for i in range(0, len(terms), 4))
+    lines.append(f"BCHK chk 0 V = pow(abs(cos(3.14159265*(time-{t_read * 1e9:.4f}n)/{PERIOD * 1e9:.1f}n)),200) * (\n+ {body}) / (vdd*vdd)")
+    lines.append("RCHK chk 0 1meg")
+    return "\n".join(lines) + "\n"
+
+
 def initial_contents(words, codes, dut="xdut"):
     """.ic lines that set both storage nodes of every array cell (power-up state or a preloaded pattern).
     The benches start with `uic` (no operating point: on the whole macro it took longer than the run), so
@@ -186,6 +211,10 @@ def search_pattern(seed=20261222):
         cycles.append(("W", w, words[w], int(w not in empty)))
     valid_words = [words[w] for w in range(WORDS) if w not in empty]
     keys = []
+    # keys that cover a stored word with 1, 2, 4 and 8 more ones come first: only the count filter keeps them
+    # from a hit, so a count bit stuck at either level shows as a false hit within the first searches
+    # (0x000 is stored, at word 7)
+    keys += [0x001, 0x003, 0x0FF]
     keys += [0x007, 0x00F]                      # D2: back-to-back keys of different counts
     keys += sorted(set(valid_words) - {0x007, 0x00F}, key=lambda v: rng.random())
     # same count as a stored word, different data: the worst is one bit moved
@@ -196,9 +225,6 @@ def search_pattern(seed=20261222):
             k = v ^ (1 << rng.choice(ones)) ^ (1 << rng.choice(zeros))
             if k not in valid_words:
                 keys.append(k)
-    # keys that cover a stored word with 1, 2, 4 and 8 more ones: only the count filter keeps them from a hit,
-    # so a count bit stuck at either level shows as a false hit (0x000 is stored, at word 7)
-    keys += [0x001, 0x003, 0x0FF]
     for v in valid_words[:2]:
         zeros = [b for b in range(BITS) if not (v >> b) & 1]
         if len(zeros) >= 2:

@@ -29,13 +29,14 @@
 * Every path starts from CLK and the registered type, which RSTB holds at 0: nothing moves while the
 * clamps hold, and no write or search starts before the first CLK edge after the release.
 
-* Delay element: a current-starved first inverter (long channel) and a restoring inverter. About 0.7 ns at
-* tt; it tracks the process like the cells it times.
+* Delay element: two of the kit's delay gates (sg13g2_dlygate4sd3_1: an inverter, two L=0.5u inverters, an
+* output inverter), about 0.75 ns at tt and 0.9 ns at ss_cold; it tracks the process like the cells it times.
+* It replaced a long-channel inverter (L=2.5u) driven straight by a gate output into a node of about 2 fF: the
+* input edge coupled that node far past the rails, and whole-macro runs stopped there with 'timestep too
+* small' (notes/timestep_too_small.md).
 .subckt kompa_timing_dly Y A VDDP VSS
-XP1 N A VDDP VDDP sg13_lv_pmos w=0.3u l=2.5u ad=0.087p as=0.087p pd=1.18u ps=1.18u  $ long L: slow, low-power edge
-XN1 N A VSS VSS sg13_lv_nmos w=0.15u l=2.5u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u  $ long L: slow edge
-XP2 Y N VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u  $ restores a sharp edge
-XN2 Y N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XD1 M A VDDP VSS sg13g2_dlygate4sd3_1
+XD2 Y M VDDP VSS sg13g2_dlygate4sd3_1
 .ends kompa_timing_dly
 
 * Low-trip detector: an inverter whose NMOS is weak, so its output rises only when the input line is well down

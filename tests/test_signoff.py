@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def test_signoff_run():
     run = subprocess.run(["signoff", "run", "signoff/kompa.toml"], cwd=ROOT, capture_output=True, text=True,
-                         timeout=110 * 60)
+                         timeout=100 * 60)
     out = run.stdout + run.stderr
     (ROOT / "build").mkdir(exist_ok=True)
     (ROOT / "build" / "signoff_run.log").write_text(out)

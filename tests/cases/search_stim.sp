@@ -7,18 +7,18 @@ VADDR0 ADDR0 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 50.0000n {vdd} 50.1000n 0
 VADDR1 ADDR1 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 50.0000n {vdd} 50.1000n 0 90.0000n 0 90.1000n {vdd} 130.0000n {vdd} 130.1000n 0 170.0000n 0 170.1000n {vdd} 210.0000n {vdd} 210.1000n 0 250.0000n 0 250.1000n {vdd} 290.0000n {vdd} 290.1000n 0 330.0000n 0 330.1000n {vdd} 370.0000n {vdd} 370.1000n 0 910.0000n 0 910.1000n {vdd} 930.0000n {vdd} 930.1000n 0 990.0000n 0 990.1000n {vdd} 1010.0000n {vdd} 1010.1000n 0 1050.0000n 0 1050.1000n {vdd} 1070.0000n {vdd} 1070.1000n 0)
 VADDR2 ADDR2 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 50.0000n {vdd} 50.1000n 0 130.0000n 0 130.1000n {vdd} 210.0000n {vdd} 210.1000n 0 290.0000n 0 290.1000n {vdd} 370.0000n {vdd} 370.1000n 0 910.0000n 0 910.1000n {vdd} 930.0000n {vdd} 930.1000n 0 990.0000n 0 990.1000n {vdd} 1010.0000n {vdd} 1010.1000n 0)
 VADDR3 ADDR3 0 pwl(0.0000n 0 210.0000n 0 210.1000n {vdd} 370.0000n {vdd} 370.1000n 0)
-VD0 D0 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 50.0000n {vdd} 50.1000n 0 90.0000n 0 90.1000n {vdd} 170.0000n {vdd} 170.1000n 0 230.0000n 0 230.1000n {vdd} 330.0000n {vdd} 330.1000n 0 370.0000n 0 370.1000n {vdd} 410.0000n {vdd} 410.1000n 0 430.0000n 0 430.1000n {vdd} 510.0000n {vdd} 510.1000n 0 570.0000n 0 570.1000n {vdd} 590.0000n {vdd} 590.1000n 0 610.0000n 0 610.1000n {vdd} 630.0000n {vdd} 630.1000n 0 650.0000n 0 650.1000n {vdd} 670.0000n {vdd} 670.1000n 0 690.0000n 0 690.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 890.0000n {vdd} 890.1000n 0 910.0000n 0 910.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 990.0000n {vdd} 990.1000n 0 1030.0000n 0 1030.1000n {vdd})
-VD1 D1 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 130.0000n {vdd} 130.1000n 0 150.0000n 0 150.1000n {vdd} 190.0000n {vdd} 190.1000n 0 210.0000n 0 210.1000n {vdd} 230.0000n {vdd} 230.1000n 0 250.0000n 0 250.1000n {vdd} 290.0000n {vdd} 290.1000n 0 310.0000n 0 310.1000n {vdd} 330.0000n {vdd} 330.1000n 0 370.0000n 0 370.1000n {vdd} 430.0000n {vdd} 430.1000n 0 450.0000n 0 450.1000n {vdd} 490.0000n {vdd} 490.1000n 0 530.0000n 0 530.1000n {vdd} 550.0000n {vdd} 550.1000n 0 570.0000n 0 570.1000n {vdd} 690.0000n {vdd} 690.1000n 0 710.0000n 0 710.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 830.0000n {vdd} 830.1000n 0 850.0000n 0 850.1000n {vdd} 870.0000n {vdd} 870.1000n 0 890.0000n 0 890.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 970.0000n {vdd} 970.1000n 0 1030.0000n 0 1030.1000n {vdd})
-VD2 D2 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 190.0000n {vdd} 190.1000n 0 210.0000n 0 210.1000n {vdd} 250.0000n {vdd} 250.1000n 0 270.0000n 0 270.1000n {vdd} 310.0000n {vdd} 310.1000n 0 330.0000n 0 330.1000n {vdd} 450.0000n {vdd} 450.1000n 0 490.0000n 0 490.1000n {vdd} 550.0000n {vdd} 550.1000n 0 570.0000n 0 570.1000n {vdd} 650.0000n {vdd} 650.1000n 0 670.0000n 0 670.1000n {vdd} 690.0000n {vdd} 690.1000n 0 730.0000n 0 730.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 830.0000n {vdd} 830.1000n 0 870.0000n 0 870.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 990.0000n {vdd} 990.1000n 0 1030.0000n 0 1030.1000n {vdd})
-VD3 D3 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 90.0000n {vdd} 90.1000n 0 110.0000n 0 110.1000n {vdd} 150.0000n {vdd} 150.1000n 0 170.0000n 0 170.1000n {vdd} 190.0000n {vdd} 190.1000n 0 290.0000n 0 290.1000n {vdd} 310.0000n {vdd} 310.1000n 0 330.0000n 0 330.1000n {vdd} 370.0000n {vdd} 370.1000n 0 390.0000n 0 390.1000n {vdd} 410.0000n {vdd} 410.1000n 0 430.0000n 0 430.1000n {vdd} 450.0000n {vdd} 450.1000n 0 490.0000n 0 490.1000n {vdd} 550.0000n {vdd} 550.1000n 0 590.0000n 0 590.1000n {vdd} 610.0000n {vdd} 610.1000n 0 630.0000n 0 630.1000n {vdd} 690.0000n {vdd} 690.1000n 0 730.0000n 0 730.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 870.0000n {vdd} 870.1000n 0 890.0000n 0 890.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 970.0000n {vdd} 970.1000n 0 1030.0000n 0 1030.1000n {vdd} 1090.0000n {vdd} 1090.1000n 0)
-VD4 D4 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 50.0000n {vdd} 50.1000n 0 130.0000n 0 130.1000n {vdd} 150.0000n {vdd} 150.1000n 0 230.0000n 0 230.1000n {vdd} 250.0000n {vdd} 250.1000n 0 270.0000n 0 270.1000n {vdd} 310.0000n {vdd} 310.1000n 0 330.0000n 0 330.1000n {vdd} 370.0000n {vdd} 370.1000n 0 430.0000n 0 430.1000n {vdd} 450.0000n {vdd} 450.1000n 0 490.0000n 0 490.1000n {vdd} 530.0000n {vdd} 530.1000n 0 570.0000n 0 570.1000n {vdd} 590.0000n {vdd} 590.1000n 0 730.0000n 0 730.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 890.0000n {vdd} 890.1000n 0 910.0000n 0 910.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 990.0000n {vdd} 990.1000n 0)
-VD5 D5 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 50.0000n {vdd} 50.1000n 0 230.0000n 0 230.1000n {vdd} 290.0000n {vdd} 290.1000n 0 310.0000n 0 310.1000n {vdd} 370.0000n {vdd} 370.1000n 0 450.0000n 0 450.1000n {vdd} 490.0000n {vdd} 490.1000n 0 510.0000n 0 510.1000n {vdd} 530.0000n {vdd} 530.1000n 0 570.0000n 0 570.1000n {vdd} 590.0000n {vdd} 590.1000n 0 630.0000n 0 630.1000n {vdd} 650.0000n {vdd} 650.1000n 0 730.0000n 0 730.1000n {vdd} 750.0000n {vdd} 750.1000n 0 810.0000n 0 810.1000n {vdd} 830.0000n {vdd} 830.1000n 0 850.0000n 0 850.1000n {vdd} 890.0000n {vdd} 890.1000n 0 910.0000n 0 910.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 970.0000n {vdd} 970.1000n 0)
-VD6 D6 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 110.0000n {vdd} 110.1000n 0 130.0000n 0 130.1000n {vdd} 150.0000n {vdd} 150.1000n 0 210.0000n 0 210.1000n {vdd} 270.0000n {vdd} 270.1000n 0 290.0000n 0 290.1000n {vdd} 330.0000n {vdd} 330.1000n 0 350.0000n 0 350.1000n {vdd} 370.0000n {vdd} 370.1000n 0 410.0000n 0 410.1000n {vdd} 550.0000n {vdd} 550.1000n 0 610.0000n 0 610.1000n {vdd} 690.0000n {vdd} 690.1000n 0 730.0000n 0 730.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 990.0000n {vdd} 990.1000n 0)
-VD7 D7 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 90.0000n {vdd} 90.1000n 0 130.0000n 0 130.1000n {vdd} 150.0000n {vdd} 150.1000n 0 250.0000n 0 250.1000n {vdd} 270.0000n {vdd} 270.1000n 0 330.0000n 0 330.1000n {vdd} 370.0000n {vdd} 370.1000n 0 470.0000n 0 470.1000n {vdd} 550.0000n {vdd} 550.1000n 0 650.0000n 0 650.1000n {vdd} 670.0000n {vdd} 670.1000n 0 730.0000n 0 730.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 830.0000n {vdd} 830.1000n 0 850.0000n 0 850.1000n {vdd} 870.0000n {vdd} 870.1000n 0 890.0000n 0 890.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 970.0000n {vdd} 970.1000n 0)
-VD8 D8 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 110.0000n {vdd} 110.1000n 0 170.0000n 0 170.1000n {vdd} 190.0000n {vdd} 190.1000n 0 210.0000n 0 210.1000n {vdd} 250.0000n {vdd} 250.1000n 0 270.0000n 0 270.1000n {vdd} 350.0000n {vdd} 350.1000n 0 410.0000n 0 410.1000n {vdd} 470.0000n {vdd} 470.1000n 0 530.0000n 0 530.1000n {vdd} 550.0000n {vdd} 550.1000n 0 570.0000n 0 570.1000n {vdd} 690.0000n {vdd} 690.1000n 0 750.0000n 0 750.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 990.0000n {vdd} 990.1000n 0)
-VD9 D9 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 110.0000n {vdd} 110.1000n 0 170.0000n 0 170.1000n {vdd} 190.0000n {vdd} 190.1000n 0 250.0000n 0 250.1000n {vdd} 270.0000n {vdd} 270.1000n 0 290.0000n 0 290.1000n {vdd} 330.0000n {vdd} 330.1000n 0 350.0000n 0 350.1000n {vdd} 370.0000n {vdd} 370.1000n 0 430.0000n 0 430.1000n {vdd} 490.0000n {vdd} 490.1000n 0 510.0000n 0 510.1000n {vdd} 550.0000n {vdd} 550.1000n 0 590.0000n 0 590.1000n {vdd} 690.0000n {vdd} 690.1000n 0 750.0000n 0 750.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 830.0000n {vdd} 830.1000n 0 850.0000n 0 850.1000n {vdd} 870.0000n {vdd} 870.1000n 0 890.0000n 0 890.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 970.0000n {vdd} 970.1000n 0)
-VD10 D10 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 110.0000n {vdd} 110.1000n 0 130.0000n 0 130.1000n {vdd} 150.0000n {vdd} 150.1000n 0 210.0000n 0 210.1000n {vdd} 230.0000n {vdd} 230.1000n 0 270.0000n 0 270.1000n {vdd} 350.0000n {vdd} 350.1000n 0 410.0000n 0 410.1000n {vdd} 470.0000n {vdd} 470.1000n 0 490.0000n 0 490.1000n {vdd} 510.0000n {vdd} 510.1000n 0 530.0000n 0 530.1000n {vdd} 550.0000n {vdd} 550.1000n 0 570.0000n 0 570.1000n {vdd} 590.0000n {vdd} 590.1000n 0 610.0000n 0 610.1000n {vdd} 690.0000n {vdd} 690.1000n 0 750.0000n 0 750.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 830.0000n {vdd} 830.1000n 0 890.0000n 0 890.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 990.0000n {vdd} 990.1000n 0)
-VD11 D11 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 110.0000n {vdd} 110.1000n 0 250.0000n 0 250.1000n {vdd} 270.0000n {vdd} 270.1000n 0 290.0000n 0 290.1000n {vdd} 310.0000n {vdd} 310.1000n 0 330.0000n 0 330.1000n {vdd} 350.0000n {vdd} 350.1000n 0 430.0000n 0 430.1000n {vdd} 450.0000n {vdd} 450.1000n 0 470.0000n 0 470.1000n {vdd} 490.0000n {vdd} 490.1000n 0 530.0000n 0 530.1000n {vdd} 550.0000n {vdd} 550.1000n 0 610.0000n 0 610.1000n {vdd} 690.0000n {vdd} 690.1000n 0 750.0000n 0 750.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 870.0000n {vdd} 870.1000n 0 890.0000n 0 890.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 970.0000n {vdd} 970.1000n 0)
+VD0 D0 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 50.0000n {vdd} 50.1000n 0 90.0000n 0 90.1000n {vdd} 170.0000n {vdd} 170.1000n 0 230.0000n 0 230.1000n {vdd} 330.0000n {vdd} 330.1000n 0 370.0000n 0 370.1000n {vdd} 470.0000n {vdd} 470.1000n 0 490.0000n 0 490.1000n {vdd} 570.0000n {vdd} 570.1000n 0 630.0000n 0 630.1000n {vdd} 650.0000n {vdd} 650.1000n 0 670.0000n 0 670.1000n {vdd} 690.0000n {vdd} 690.1000n 0 710.0000n 0 710.1000n {vdd} 730.0000n {vdd} 730.1000n 0 750.0000n 0 750.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 890.0000n {vdd} 890.1000n 0 910.0000n 0 910.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 990.0000n {vdd} 990.1000n 0 1030.0000n 0 1030.1000n {vdd})
+VD1 D1 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 130.0000n {vdd} 130.1000n 0 150.0000n 0 150.1000n {vdd} 190.0000n {vdd} 190.1000n 0 210.0000n 0 210.1000n {vdd} 230.0000n {vdd} 230.1000n 0 250.0000n 0 250.1000n {vdd} 290.0000n {vdd} 290.1000n 0 310.0000n 0 310.1000n {vdd} 330.0000n {vdd} 330.1000n 0 390.0000n 0 390.1000n {vdd} 490.0000n {vdd} 490.1000n 0 510.0000n 0 510.1000n {vdd} 550.0000n {vdd} 550.1000n 0 590.0000n 0 590.1000n {vdd} 610.0000n {vdd} 610.1000n 0 630.0000n 0 630.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 830.0000n {vdd} 830.1000n 0 850.0000n 0 850.1000n {vdd} 870.0000n {vdd} 870.1000n 0 890.0000n 0 890.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 970.0000n {vdd} 970.1000n 0 1030.0000n 0 1030.1000n {vdd})
+VD2 D2 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 190.0000n {vdd} 190.1000n 0 210.0000n 0 210.1000n {vdd} 250.0000n {vdd} 250.1000n 0 270.0000n 0 270.1000n {vdd} 310.0000n {vdd} 310.1000n 0 330.0000n 0 330.1000n {vdd} 370.0000n {vdd} 370.1000n 0 410.0000n 0 410.1000n {vdd} 510.0000n {vdd} 510.1000n 0 550.0000n 0 550.1000n {vdd} 610.0000n {vdd} 610.1000n 0 630.0000n 0 630.1000n {vdd} 710.0000n {vdd} 710.1000n 0 730.0000n 0 730.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 830.0000n {vdd} 830.1000n 0 870.0000n 0 870.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 990.0000n {vdd} 990.1000n 0 1030.0000n 0 1030.1000n {vdd})
+VD3 D3 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 90.0000n {vdd} 90.1000n 0 110.0000n 0 110.1000n {vdd} 150.0000n {vdd} 150.1000n 0 170.0000n 0 170.1000n {vdd} 190.0000n {vdd} 190.1000n 0 290.0000n 0 290.1000n {vdd} 310.0000n {vdd} 310.1000n 0 330.0000n 0 330.1000n {vdd} 370.0000n {vdd} 370.1000n 0 410.0000n 0 410.1000n {vdd} 430.0000n {vdd} 430.1000n 0 450.0000n 0 450.1000n {vdd} 470.0000n {vdd} 470.1000n 0 490.0000n 0 490.1000n {vdd} 510.0000n {vdd} 510.1000n 0 550.0000n 0 550.1000n {vdd} 610.0000n {vdd} 610.1000n 0 650.0000n 0 650.1000n {vdd} 670.0000n {vdd} 670.1000n 0 690.0000n 0 690.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 870.0000n {vdd} 870.1000n 0 890.0000n 0 890.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 970.0000n {vdd} 970.1000n 0 1030.0000n 0 1030.1000n {vdd} 1090.0000n {vdd} 1090.1000n 0)
+VD4 D4 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 50.0000n {vdd} 50.1000n 0 130.0000n 0 130.1000n {vdd} 150.0000n {vdd} 150.1000n 0 230.0000n 0 230.1000n {vdd} 250.0000n {vdd} 250.1000n 0 270.0000n 0 270.1000n {vdd} 310.0000n {vdd} 310.1000n 0 330.0000n 0 330.1000n {vdd} 370.0000n {vdd} 370.1000n 0 410.0000n 0 410.1000n {vdd} 430.0000n {vdd} 430.1000n 0 490.0000n 0 490.1000n {vdd} 510.0000n {vdd} 510.1000n 0 550.0000n 0 550.1000n {vdd} 590.0000n {vdd} 590.1000n 0 630.0000n 0 630.1000n {vdd} 650.0000n {vdd} 650.1000n 0 750.0000n 0 750.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 890.0000n {vdd} 890.1000n 0 910.0000n 0 910.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 990.0000n {vdd} 990.1000n 0)
+VD5 D5 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 50.0000n {vdd} 50.1000n 0 230.0000n 0 230.1000n {vdd} 290.0000n {vdd} 290.1000n 0 310.0000n 0 310.1000n {vdd} 370.0000n {vdd} 370.1000n 0 410.0000n 0 410.1000n {vdd} 430.0000n {vdd} 430.1000n 0 510.0000n 0 510.1000n {vdd} 550.0000n {vdd} 550.1000n 0 570.0000n 0 570.1000n {vdd} 590.0000n {vdd} 590.1000n 0 630.0000n 0 630.1000n {vdd} 650.0000n {vdd} 650.1000n 0 690.0000n 0 690.1000n {vdd} 710.0000n {vdd} 710.1000n 0 810.0000n 0 810.1000n {vdd} 830.0000n {vdd} 830.1000n 0 850.0000n 0 850.1000n {vdd} 890.0000n {vdd} 890.1000n 0 910.0000n 0 910.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 970.0000n {vdd} 970.1000n 0)
+VD6 D6 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 110.0000n {vdd} 110.1000n 0 130.0000n 0 130.1000n {vdd} 150.0000n {vdd} 150.1000n 0 210.0000n 0 210.1000n {vdd} 270.0000n {vdd} 270.1000n 0 290.0000n 0 290.1000n {vdd} 330.0000n {vdd} 330.1000n 0 350.0000n 0 350.1000n {vdd} 370.0000n {vdd} 370.1000n 0 410.0000n 0 410.1000n {vdd} 430.0000n {vdd} 430.1000n 0 470.0000n 0 470.1000n {vdd} 610.0000n {vdd} 610.1000n 0 670.0000n 0 670.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 990.0000n {vdd} 990.1000n 0)
+VD7 D7 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 90.0000n {vdd} 90.1000n 0 130.0000n 0 130.1000n {vdd} 150.0000n {vdd} 150.1000n 0 250.0000n 0 250.1000n {vdd} 270.0000n {vdd} 270.1000n 0 330.0000n 0 330.1000n {vdd} 370.0000n {vdd} 370.1000n 0 410.0000n 0 410.1000n {vdd} 430.0000n {vdd} 430.1000n 0 530.0000n 0 530.1000n {vdd} 610.0000n {vdd} 610.1000n 0 710.0000n 0 710.1000n {vdd} 730.0000n {vdd} 730.1000n 0 750.0000n 0 750.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 830.0000n {vdd} 830.1000n 0 850.0000n 0 850.1000n {vdd} 870.0000n {vdd} 870.1000n 0 890.0000n 0 890.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 970.0000n {vdd} 970.1000n 0)
+VD8 D8 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 110.0000n {vdd} 110.1000n 0 170.0000n 0 170.1000n {vdd} 190.0000n {vdd} 190.1000n 0 210.0000n 0 210.1000n {vdd} 250.0000n {vdd} 250.1000n 0 270.0000n 0 270.1000n {vdd} 350.0000n {vdd} 350.1000n 0 470.0000n 0 470.1000n {vdd} 530.0000n {vdd} 530.1000n 0 590.0000n 0 590.1000n {vdd} 610.0000n {vdd} 610.1000n 0 630.0000n 0 630.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 990.0000n {vdd} 990.1000n 0)
+VD9 D9 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 110.0000n {vdd} 110.1000n 0 170.0000n 0 170.1000n {vdd} 190.0000n {vdd} 190.1000n 0 250.0000n 0 250.1000n {vdd} 270.0000n {vdd} 270.1000n 0 290.0000n 0 290.1000n {vdd} 330.0000n {vdd} 330.1000n 0 350.0000n 0 350.1000n {vdd} 370.0000n {vdd} 370.1000n 0 490.0000n 0 490.1000n {vdd} 550.0000n {vdd} 550.1000n 0 570.0000n 0 570.1000n {vdd} 610.0000n {vdd} 610.1000n 0 650.0000n 0 650.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 830.0000n {vdd} 830.1000n 0 850.0000n 0 850.1000n {vdd} 870.0000n {vdd} 870.1000n 0 890.0000n 0 890.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 970.0000n {vdd} 970.1000n 0)
+VD10 D10 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 110.0000n {vdd} 110.1000n 0 130.0000n 0 130.1000n {vdd} 150.0000n {vdd} 150.1000n 0 210.0000n 0 210.1000n {vdd} 230.0000n {vdd} 230.1000n 0 270.0000n 0 270.1000n {vdd} 350.0000n {vdd} 350.1000n 0 470.0000n 0 470.1000n {vdd} 530.0000n {vdd} 530.1000n 0 550.0000n 0 550.1000n {vdd} 570.0000n {vdd} 570.1000n 0 590.0000n 0 590.1000n {vdd} 610.0000n {vdd} 610.1000n 0 630.0000n 0 630.1000n {vdd} 650.0000n {vdd} 650.1000n 0 670.0000n 0 670.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 830.0000n {vdd} 830.1000n 0 890.0000n 0 890.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 990.0000n {vdd} 990.1000n 0)
+VD11 D11 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 110.0000n {vdd} 110.1000n 0 250.0000n 0 250.1000n {vdd} 270.0000n {vdd} 270.1000n 0 290.0000n 0 290.1000n {vdd} 310.0000n {vdd} 310.1000n 0 330.0000n 0 330.1000n {vdd} 350.0000n {vdd} 350.1000n 0 490.0000n 0 490.1000n {vdd} 510.0000n {vdd} 510.1000n 0 530.0000n 0 530.1000n {vdd} 550.0000n {vdd} 550.1000n 0 590.0000n 0 590.1000n {vdd} 610.0000n {vdd} 610.1000n 0 670.0000n 0 670.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 870.0000n {vdd} 870.1000n 0 890.0000n 0 890.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 970.0000n {vdd} 970.1000n 0)
 VSLEEP SLEEP 0 pwl(0.0000n {vdd} 2.0000n {vdd} 2.1000n 0)
 VTEST TEST 0 0
 * starting contents (design review D15): each word the complement of its first write, code XOR 1111
@@ -87,3 +87,33 @@ VTEST TEST 0 0
 .ic v(xdut.xcore.xr15b8.q)=1.0 v(xdut.xcore.xr15b8.qb)=0 v(xdut.xcore.xr15b9.q)=0 v(xdut.xcore.xr15b9.qb)=1.0 v(xdut.xcore.xr15b10.q)=1.0 v(xdut.xcore.xr15b10.qb)=0 v(xdut.xcore.xr15b11.q)=1.0 v(xdut.xcore.xr15b11.qb)=0
 .ic v(xdut.xcore.xr15p0.q)=0 v(xdut.xcore.xr15p0.qb)=1.0 v(xdut.xcore.xr15p1.q)=0 v(xdut.xcore.xr15p1.qb)=1.0 v(xdut.xcore.xr15p2.q)=0 v(xdut.xcore.xr15p2.qb)=1.0 v(xdut.xcore.xr15p3.q)=1.0 v(xdut.xcore.xr15p3.qb)=0
 .ic v(xdut.xhdr.x)=1.0 v(xdut.xhdr.xb)=0 v(xdut.xhdr.hg)=1.0
+* checker: expected outputs, changing at each cycle's falling CLK edge; chk flags a wrong output
+VXHIT0 x_hit0 0 pwl(0.0000n 0 609.9500n 0 610.0500n {vdd} 629.9500n {vdd} 630.0500n 0 909.9500n 0 910.0500n {vdd} 969.9500n {vdd} 970.0500n 0)
+VXHIT1 x_hit1 0 pwl(0.0000n 0 609.9500n 0 610.0500n {vdd} 629.9500n {vdd} 630.0500n 0 909.9500n 0 910.0500n {vdd} 969.9500n {vdd} 970.0500n 0)
+VXHIT2 x_hit2 0 pwl(0.0000n 0 689.9500n 0 690.0500n {vdd} 709.9500n {vdd} 710.0500n 0)
+VXHIT3 x_hit3 0 pwl(0.0000n 0 469.9500n 0 470.0500n {vdd} 489.9500n {vdd} 490.0500n 0 1049.9500n 0 1050.0500n {vdd} 1089.9500n {vdd} 1090.0500n 0)
+VXHIT4 x_hit4 0 pwl(0.0000n 0 569.9500n 0 570.0500n {vdd} 589.9500n {vdd} 590.0500n 0)
+VXHIT5 x_hit5 0 pwl(0.0000n 0 449.9500n 0 450.0500n {vdd} 469.9500n {vdd} 470.0500n 0 1109.9500n 0 1110.0500n {vdd})
+VXHIT6 x_hit6 0 pwl(0.0000n 0 669.9500n 0 670.0500n {vdd} 689.9500n {vdd} 690.0500n 0)
+VXHIT7 x_hit7 0 pwl(0.0000n 0 629.9500n 0 630.0500n {vdd} 649.9500n {vdd} 650.0500n 0 809.9500n 0 810.0500n {vdd} 829.9500n {vdd} 830.0500n 0 969.9500n 0 970.0500n {vdd} 989.9500n {vdd} 990.0500n 0 1029.9500n 0 1030.0500n {vdd} 1049.9500n {vdd} 1050.0500n 0)
+VXHIT8 x_hit8 0 pwl(0.0000n 0 489.9500n 0 490.0500n {vdd} 509.9500n {vdd} 510.0500n 0)
+VXHIT9 x_hit9 0 pwl(0.0000n 0)
+VXHIT10 x_hit10 0 pwl(0.0000n 0 549.9500n 0 550.0500n {vdd} 569.9500n {vdd} 570.0500n 0)
+VXHIT11 x_hit11 0 pwl(0.0000n 0 649.9500n 0 650.0500n {vdd} 669.9500n {vdd} 670.0500n 0)
+VXHIT12 x_hit12 0 pwl(0.0000n 0 509.9500n 0 510.0500n {vdd} 529.9500n {vdd} 530.0500n 0)
+VXHIT13 x_hit13 0 pwl(0.0000n 0 529.9500n 0 530.0500n {vdd} 549.9500n {vdd} 550.0500n 0)
+VXHIT14 x_hit14 0 pwl(0.0000n 0)
+VXHIT15 x_hit15 0 pwl(0.0000n 0 589.9500n 0 590.0500n {vdd} 609.9500n {vdd} 610.0500n 0)
+VXHITANY x_hitany 0 pwl(0.0000n 0 449.9500n 0 450.0500n {vdd} 709.9500n {vdd} 710.0500n 0 809.9500n 0 810.0500n {vdd} 829.9500n {vdd} 830.0500n 0 909.9500n 0 910.0500n {vdd} 989.9500n {vdd} 990.0500n 0 1029.9500n 0 1030.0500n {vdd} 1089.9500n {vdd} 1090.0500n 0 1109.9500n 0 1110.0500n {vdd})
+VXHITADDR0 x_hitaddr0 0 pwl(0.0000n 0 449.9500n 0 450.0500n {vdd} 489.9500n {vdd} 490.0500n 0 529.9500n 0 530.0500n {vdd} 549.9500n {vdd} 550.0500n 0 589.9500n 0 590.0500n {vdd} 609.9500n {vdd} 610.0500n 0 629.9500n 0 630.0500n {vdd} 669.9500n {vdd} 670.0500n 0 809.9500n 0 810.0500n {vdd} 829.9500n {vdd} 830.0500n 0 969.9500n 0 970.0500n {vdd} 989.9500n {vdd} 990.0500n 0 1029.9500n 0 1030.0500n {vdd} 1089.9500n {vdd} 1090.0500n 0 1109.9500n 0 1110.0500n {vdd})
+VXHITADDR1 x_hitaddr1 0 pwl(0.0000n 0 469.9500n 0 470.0500n {vdd} 489.9500n {vdd} 490.0500n 0 549.9500n 0 550.0500n {vdd} 569.9500n {vdd} 570.0500n 0 589.9500n 0 590.0500n {vdd} 609.9500n {vdd} 610.0500n 0 629.9500n 0 630.0500n {vdd} 709.9500n {vdd} 710.0500n 0 809.9500n 0 810.0500n {vdd} 829.9500n {vdd} 830.0500n 0 969.9500n 0 970.0500n {vdd} 989.9500n {vdd} 990.0500n 0 1029.9500n 0 1030.0500n {vdd} 1089.9500n {vdd} 1090.0500n 0)
+VXHITADDR2 x_hitaddr2 0 pwl(0.0000n 0 449.9500n 0 450.0500n {vdd} 469.9500n {vdd} 470.0500n 0 509.9500n 0 510.0500n {vdd} 549.9500n {vdd} 550.0500n 0 569.9500n 0 570.0500n {vdd} 609.9500n {vdd} 610.0500n 0 629.9500n 0 630.0500n {vdd} 649.9500n {vdd} 650.0500n 0 669.9500n 0 670.0500n {vdd} 689.9500n {vdd} 690.0500n 0 809.9500n 0 810.0500n {vdd} 829.9500n {vdd} 830.0500n 0 969.9500n 0 970.0500n {vdd} 989.9500n {vdd} 990.0500n 0 1029.9500n 0 1030.0500n {vdd} 1049.9500n {vdd} 1050.0500n 0 1109.9500n 0 1110.0500n {vdd})
+VXHITADDR3 x_hitaddr3 0 pwl(0.0000n 0 489.9500n 0 490.0500n {vdd} 569.9500n {vdd} 570.0500n 0 589.9500n 0 590.0500n {vdd} 609.9500n {vdd} 610.0500n 0 649.9500n 0 650.0500n {vdd} 669.9500n {vdd} 670.0500n 0)
+BCHK chk 0 V = pow(abs(cos(3.14159265*(time-58.0000n)/20.0n)),200) * (
++ (v(HIT0)-v(x_hit0))*(v(HIT0)-v(x_hit0)) + (v(HIT1)-v(x_hit1))*(v(HIT1)-v(x_hit1)) + (v(HIT2)-v(x_hit2))*(v(HIT2)-v(x_hit2)) + (v(HIT3)-v(x_hit3))*(v(HIT3)-v(x_hit3))
++ + (v(HIT4)-v(x_hit4))*(v(HIT4)-v(x_hit4)) + (v(HIT5)-v(x_hit5))*(v(HIT5)-v(x_hit5)) + (v(HIT6)-v(x_hit6))*(v(HIT6)-v(x_hit6)) + (v(HIT7)-v(x_hit7))*(v(HIT7)-v(x_hit7))
++ + (v(HIT8)-v(x_hit8))*(v(HIT8)-v(x_hit8)) + (v(HIT9)-v(x_hit9))*(v(HIT9)-v(x_hit9)) + (v(HIT10)-v(x_hit10))*(v(HIT10)-v(x_hit10)) + (v(HIT11)-v(x_hit11))*(v(HIT11)-v(x_hit11))
++ + (v(HIT12)-v(x_hit12))*(v(HIT12)-v(x_hit12)) + (v(HIT13)-v(x_hit13))*(v(HIT13)-v(x_hit13)) + (v(HIT14)-v(x_hit14))*(v(HIT14)-v(x_hit14)) + (v(HIT15)-v(x_hit15))*(v(HIT15)-v(x_hit15))
++ + (v(HITANY)-v(x_hitany))*(v(HITANY)-v(x_hitany)) + v(x_hitany)/vdd*(v(HITADDR0)-v(x_hitaddr0))*(v(HITADDR0)-v(x_hitaddr0)) + v(x_hitany)/vdd*(v(HITADDR1)-v(x_hitaddr1))*(v(HITADDR1)-v(x_hitaddr1)) + v(x_hitany)/vdd*(v(HITADDR2)-v(x_hitaddr2))*(v(HITADDR2)-v(x_hitaddr2))
++ + v(x_hitany)/vdd*(v(HITADDR3)-v(x_hitaddr3))*(v(HITADDR3)-v(x_hitaddr3))) / (vdd*vdd)
+RCHK chk 0 1meg

@@ -72,6 +72,16 @@ s.append('''* kompa_header: the always-on domain of KOMPA-MATCH (all on VDD).
 * Inputs WSD, H, HANY, HA come from VDDP and may float in sleep: every gate they reach has an
 * RSTB-gated series NMOS and a parallel RSTB PMOS, so RSTB = 0 alone fixes its output and no
 * current flows whatever the floating input does. RSTB is low whenever SLP is high.
+* Rules this block must keep (second review of the plan, design review D10 to D13):
+*   - a write or search sampled at an edge before SLEEP rose completes before the header, the clamps and the
+*     periphery reset act: its WL down, WS back at VDD, its flags set. The plan's way is SLEEP's rise delayed
+*     about 1.5 ns into a latch that takes it only while the timing block's BUSY is low; as built here the
+*     entry into sleep is delayed by a fixed time (about 20 ns) that outlasts any self-timed write or search,
+*     and the BUSY-gated latch and READY are not built yet (signoff/pending, header_busy_ready);
+*   - the header is sized to raise VDDP from 0 V, the state after a sleep of milliseconds, within the wake
+*     budget; the wake bench and the sleep-current window start from VDDP emptied by a bench switch;
+*   - no driver of a clamped line drives it high while the clamps hold (kompa_sldrv and kompa_wrdrv drive
+*     K and BL low while RSTB is low, design review D14).
 * Leakage figures quoted below are sg13_lv at ff_hot (1.32 V, 85 C): PMOS 4.3 nA/um at L=0.13,
 * 2.2 at 0.15, 0.7 at 0.25; NMOS of the same order.
 ''')

@@ -31,3 +31,16 @@ Attempt 3 (fix): WS is held low for three delay elements with WL up after the fi
 block bench passes at tt). The write bench at sf_cold (a copy of its `signoff sim` run with the benches'
 final options) and at fs_hot: 0 wrong bits each. ss_cold has not been run in the write bench; the search
 bench at ss_cold writes every word and is in CI's sign-off run.
+
+This session (first milestone, part 1): the search bench at ss_cold (`signoff sim signoff/kompa.toml search
+--corner ss_cold`, run as a copy of its deck) gave a false hit at cycle 19 of the pattern: word 2, written
+0xF47 over its complement 0x0B8 (design review D15), hit the key 0x0FF of the same count, which it can only
+do if its ones were never set. A one-cell deck at ss_cold (mos_ss, 1.08 V, -40 C; kompa_cell7 with ideal
+sources: WS to 0 V, WL up 0.5 ns later with BL high, held for 29 ns) shows a static stall, not a slow set:
+QB stops at 0.605 V and Q at 0.42 V, and the cell never flips (at tt it sets in 1.6 ns, at sf_cold in
+2.4 ns, at ss and 85 C in 2.1 ns). The QB-side PMOS can take QB only to about |Vtp|, which at ss and -40 C
+leaves the Q-side pull-down on, and the access can lift Q only to below the QB-side NMOS threshold. No
+longer WS pulse cures that. Still open (search_corners at ss_cold, signoff/pending): the set needs a lever
+that moves one of those two floors at ss_cold (a QB pull-down that does not pass through a PMOS, or a
+cell whose 1 is written from the QB side), a change to the cell that its row bench must show at every
+corner first.

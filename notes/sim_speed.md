@@ -80,3 +80,17 @@ or a warm start for the margin samples in place of their power-up (about 40% of 
 Seen: `signoff sim signoff/kompa.toml power --corner tt` (commit 6d8f233) ran to its end and printed
 i_avg = -146.5 uA, but p_active_mw failed: 'no such vector as v(vdd)'. Cause: the deck's save list held
 i(VDD) and not v(VDD), which its v_dd measure reads. Fix: v(VDD) is saved; not rerun in that session.
+
+# This session: one search run at tt, and what the sign-off run costs
+
+Measured (ngspice 45, one thread a run, seven or eight runs at once on this machine's 8 cores; whole runs
+of the search pattern, 1130 ns): Gear with ngspice's own trtol and chgtol and a 100 ps largest step took
+73,785 Newton iterations and 39.5 minutes of wall time (about 32 ms an iteration, 90% of it in the devices'
+model evaluation); a 250 ps largest step with trtol 20 and chgtol 1e-15 reached 465 ns in 15.9 minutes
+before it stopped, and a 200 ps largest step stopped the ss_cold run at 170.9 ns, so the step stays at 100 ps.
+
+What bounds CI's wall time: the search bench runs at five corners side by side (search_typical and
+search_corners), then the planted fault's rerun at tt. The search deck's checker (a behavioural node that
+compares every output with its expected level about each reading instant) stops a run at its first wrong
+cycle, and the pattern puts the keys that catch a stuck count bit first among its searches, so the fault's
+run ends at its cycle 18 (418 ns) instead of running the whole pattern.

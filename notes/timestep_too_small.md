@@ -99,3 +99,30 @@ trtol 20, the margin bench with trtol 10 and the access bench with trtol 4. What
 CI's whole run (the README names it). Not cured: the 100 ps steps removed the stops of item 8's loose copies
 and of the wake without breakpoints, but the search bench still stops 3.8 to 5 ns after a search edge and
 the wake bench stopped at fs_hot (items 9 and 10; signoff/pending). The cause is open.
+
+## This session (first milestone, part 1)
+
+11. Settings compared on the search deck at tt, each a whole run of the pattern (1130 ns, `ngspice -b` on
+    a copy of `signoff sim signoff/kompa.toml search --corner tt`'s deck, seven runs at once):
+    Gear, trtol 20, chgtol 1e-15, largest step 250 ps: stopped at 464.7 ns; trap, trtol 7, chgtol 1e-14,
+    100 ps: stopped at 525.3 ns; trap, trtol 20, chgtol 1e-15, 100 ps: ran to the end, but flag 7 read 1
+    through the first 17 cycles after the wake, where every other run read 0 (a numerical power-up state:
+    trap with a loose trtol is not trusted here); Gear with ngspice's own trtol (7) and chgtol (1e-14),
+    100 ps: ran to the end, every cycle right (73,785 iterations).
+12. The stop at 464.7 ns, with every node written out from 455 ns: in its last step (140 ps) the inner node
+    of the SAE margin's delay element (kompa_timing_dly: a long-channel inverter, L = 2.5 um, driven straight
+    by a gate output into about 2 fF) fell from 1.18 V to 0.60 V while SAE began to rise. Item 8's run saw the
+    same node at 1.85 V: the sharp input edge couples that node through the long devices' gate charge far
+    past the rails. The delay element is now two of the kit's delay gates (each an inverter into two
+    L = 0.5 um inverters and an output inverter, every long device driven by an inverter and loading a long
+    gate): FEN and SAE within 2% of before in kompa_timing_tb at tt, ss_cold and ff_hot, the write's WS-low
+    time 2.06 ns at tt and 2.22 ns at sf_cold (more than the 1.04 ns that sf_cold needs).
+13. A cheap reproducer that stops at the wake: the sleep deck at ff_hot without its guard, trtol 50 and a
+    2 ns largest step stops at 3.35 ns (40 s). It went through with reltol 1e-4 and trtol 200 and stopped with
+    reltol 1e-4 and trtol 500: at the wake the step size, not Newton's tolerance, decides. It stopped
+    unchanged with the header as 48 separate 10 um devices, with itl4 100, with abstol 1e-12, with trap,
+    and with 0.2 fF on every node (cshunt).
+
+Fix now: the benches take ngspice's own trtol and chgtol with Gear and a 100 ps largest step
+(benches/kompa_dut.sp), and the SAE and FEN margins and the write phases use the kit's delay gates. The
+runs that show it at every corner are named in the README.
