@@ -37,7 +37,37 @@ fixed-seed pattern; the benches of the other transistor rows come with part 2. N
 The blocks and their ports are listed in doc/blocks.md; each is one file under spice/, a hand-written
 subcircuit with the reason for each size beside its devices; kompa_top joins them.
 
-@@RESULTS@@
+## Results
+
+Every figure is from a transistor-level ngspice run of the whole macro (kompa_top, 4,800 PSP devices) on
+the schematic netlist; nothing is extracted yet. The run that made each figure is named below the table.
+
+| row | limit | figure | corner | run | status |
+|---|---|---|---|---|---|
+| search_typical: wrong flags and addresses over the pattern | 0 | 0 errors over 54 cycles (17 writes, 33 searches, an idle cycle) | tt | S1, S2 | met |
+| search_count (project): searches the pattern made | at least 32 | 33 | tt | S1, S2 | met |
+| search_corners: the same pattern at every corner, extracted array | 0 | sf_cold 0, fs_hot 0, ff_hot 0 (S2); ss_cold 1 (the checker stopped the run at cycle 19: word 2's ones were never set, notes/kompa_cell7_set.md) | every | S1, S2 | open (pending): ss_cold fails, and no array is drawn |
+| planted fault tests/faults/popcount_stuck.patch (count bit 1 stuck at 0) | must fail search_typical | errors = 1: the checker stopped the run at cycle 18 (417.1 ns), a false hit of 0x003 on the stored 0x000 | tt | S1, S2 | caught |
+| access_slow, sense_margin, wake, sleep_current, sleep_retention, active_power | | | | | bench not built yet (the first milestone's second part) |
+| model_energy, model_fraction, test_bench, test_transistor, flow_setup, flow_hold, flow_drc | | | | | not built yet (third milestone) |
+
+Runs: S1, copies of the decks that `signoff sim signoff/kompa.toml search --corner C` writes, at commit
+916fa00 (its netlist; kompa_header's description changed after the runs, not its devices), each run with
+`ngspice -b` and read with `python3 benches/post.py search FOLDER`, eight runs at once on this machine's
+8 cores: tt 48.6 minutes, sf_cold 46.6, fs_hot 49.7, ss_cold 16.7 (stopped by the checker), the fault
+18.7 (stopped by the checker); the ff_hot run was ended unfinished to free the machine for the clean-clone
+CI run. S2, the clean-clone CI run of commit 916fa00 (`bash .ci/run` with CI=true, an empty HOME and
+no standard input, in a fresh clone with shared/ beside it): 20 tests passed, `signoff run` ended SIGNOFF OPEN
+(search_typical met, the fault caught, search_corners open at ss_cold), .ci/run took 66.2 minutes (3,973 s):
+the five search runs side by side 48 minutes (the spec check, 2,873 s), then the fault's rerun at tt 18
+minutes (1,096 s). That is over the 60 minutes the first milestone's issue asks for (pending key ci_time).
+
+![The search pattern at tt](doc/fig/search_tt.png)
+
+The figure above is run S1's tt run, drawn by `python3 scripts/plot_search.py FOLDER tt`.
+
+The full list of what is not met or not built yet, with reasons, is signoff/pending; `make pending`
+prints it and CI prints it at the end of every run. The design review table is doc/design_review.rst.
 
 ## Set-up and use
 
@@ -47,7 +77,7 @@ of this project's kind these two commands do all the set-up themselves (Python p
 requirements.txt):
 
     make search     # the main job: writes and searches the fixed-seed pattern at tt, one line a cycle
-                    # (key, flags, address) against the expected
+                    # (key, flags, address) against the expected; about 30 to 50 minutes
     make test       # the tests: cases, generated files, every block bench at tt, and the whole
                     # sign-off run (`signoff run signoff/kompa.toml`); .ci/run calls it
 
@@ -63,12 +93,12 @@ OPEN: what failed is on the pending list.
 - After power-up the parameter cells hold random codes and the periphery's registers are undefined: hold
   SLEEP high at power-up (the header's reset is the only reset), then write every word (VALID=0 clears
   one) before the first search.
-- Inputs are sampled at CLK rising; D has the setup of the ones count (about 1.6 ns at ss_cold in the
-  popcount's block bench, plus the register's setup).
+- Inputs are sampled at CLK rising; D has the setup of the ones count (1.57 ns at ss_cold,
+  `scripts/runblock benches/blocks/kompa_popcount_tb.sp ss_cold`, plus the register's setup).
 - A write occupies its cycle; flags hold through writes and idle cycles and read 0 after wake until the
   first search.
-- SLEEP acts after a fixed entry delay (about 21 ns at ff_hot, 19 ns at ss_cold in the header's block
-  bench), so a write sampled at the edge before SLEEP rose completes; a SLEEP pulse shorter than that delay
+- SLEEP acts after a fixed entry delay (21.2 ns at ff_hot, 18.9 ns at ss_cold:
+  `scripts/runblock benches/blocks/kompa_header_tb.sp C`), so a write sampled at the edge before SLEEP rose completes; a SLEEP pulse shorter than that delay
   may not sleep at all. Keep SLEEP high for at least 30 ns or not at all, and give no command while SLEEP
   is high: the plan's refusal of such commands (the BUSY-gated sleep latch and READY) is not built yet.
 
@@ -77,7 +107,7 @@ OPEN: what failed is on the pending list.
 | folder | what |
 |---|---|
 | spice/ | one block a file, and kompa_top |
-| benches/ | the sign-off benches (plain ngspice decks), kompa_dut.sp, post.py (figures from waveforms) |
+| benches/ | search.sp, the bench signed off in this part; kompa_dut.sp (the macro as every bench instantiates it), post.py (figures from waveforms); access, margin, wake, sleep, power and write are drafts of the first attempt, not in the sign-off configuration until the second part |
 | benches/blocks/ | a block bench for each block, each deciding BLOCK PASS or BLOCK FAIL |
 | signoff/ | kompa.toml (the configuration), kompa.limits.toml (the locked specification), pending |
 | scripts/ | kompa_cases.py (the macro's function and stimulus), gen_cases.py, runblock |

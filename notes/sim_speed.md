@@ -94,3 +94,8 @@ search_corners), then the planted fault's rerun at tt. The search deck's checker
 compares every output with its expected level about each reading instant) stops a run at its first wrong
 cycle, and the pattern puts the keys that catch a stuck count bit first among its searches, so the fault's
 run ends at its cycle 18 (418 ns) instead of running the whole pattern.
+
+Measured in the clean-clone CI run of commit 916fa00: the five search runs side by side took 48 minutes
+(ss_cold ended at its cycle 19 by the checker), the fault's rerun, alone on the machine, 18 minutes for its
+417 ns: about 2.5 s a simulated ns in both, so the runs are not slowed by each other here, and the wall time
+is the longest search run plus the fault's. .ci/run took 66.2 minutes, over the issue's 60 (pending ci_time).
