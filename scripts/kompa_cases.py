@@ -211,9 +211,9 @@ def search_pattern(seed=20261222):
         cycles.append(("W", w, words[w], int(w not in empty)))
     valid_words = [words[w] for w in range(WORDS) if w not in empty]
     keys = []
-    # keys that cover a stored word with 1, 2, 4 and 8 more ones come first: only the count filter keeps them
-    # from a hit, so a count bit stuck at either level shows as a false hit within the first searches
-    # (0x000 is stored, at word 7)
+    # keys that cover the stored 0x000 (word 7) with 1, 2 and 8 ones come first: only the count filter keeps
+    # them from a hit, so a count bit stuck at either level shows as a false hit within the first searches
+    # (two more keys below cover stored words with 2 more ones each)
     keys += [0x001, 0x003, 0x0FF]
     keys += [0x007, 0x00F]                      # D2: back-to-back keys of different counts
     keys += sorted(set(valid_words) - {0x007, 0x00F}, key=lambda v: rng.random())

@@ -30,10 +30,11 @@
 * clamps hold, and no write or search starts before the first CLK edge after the release.
 
 * Delay element: two of the kit's delay gates (sg13g2_dlygate4sd3_1: an inverter, two L=0.5u inverters, an
-* output inverter), about 0.75 ns at tt and 0.9 ns at ss_cold; it tracks the process like the cells it times.
-* It replaced a long-channel inverter (L=2.5u) driven straight by a gate output into a node of about 2 fF: the
-* input edge coupled that node far past the rails, and whole-macro runs stopped there with 'timestep too
-* small' (notes/timestep_too_small.md).
+* output inverter; one gate is the 0.37 ns tt / 0.45 ns ss_cold of CLKD below); it tracks the process like the
+* cells it times. With it FEN and SAE come within 2% of the element it replaced (kompa_timing_tb at tt, ss_cold
+* and ff_hot): a long-channel inverter (L=2.5u) driven straight by a gate output into a node of about 2 fF,
+* which its input edge coupled hard (1.85 V on a 1.32 V supply in one saved run), and at which whole-macro
+* runs stopped with 'timestep too small' (notes/timestep_too_small.md, items 8 and 12).
 .subckt kompa_timing_dly Y A VDDP VSS
 XD1 M A VDDP VSS sg13g2_dlygate4sd3_1
 XD2 Y M VDDP VSS sg13g2_dlygate4sd3_1
