@@ -33,8 +33,10 @@ bench: setup
 blocks: setup
 	$(PY) -m pytest -q tests/test_blocks.py
 
+# the product's tests, then the whole sign-off as its own step: its exit code is the target's
 test: setup
 	$(PY) -m pytest -q -n 8 tests
+	signoff run $(CONFIG)
 
 signoff: setup
 	signoff run $(CONFIG)

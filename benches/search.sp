@@ -10,7 +10,7 @@ save v(chk) v(CLK) v(HIT0) v(HIT1) v(HIT2) v(HIT3) v(HIT4) v(HIT5) v(HIT6) v(HIT
 * counted up to that cycle, and the cycles after it are not run
 stop when v(chk) > 0.25
 * steps of at most 100 ps (the tran line's last value): the reasons are in kompa_dut.sp
-tran 0.1n 1130n 0 0.1n uic
+tran 0.1n 1102n 0 0.1n uic
 set wr_singlescale
 set wr_vecnames
 wrdata out.txt v(chk) v(CLK) v(HIT0) v(HIT1) v(HIT2) v(HIT3) v(HIT4) v(HIT5) v(HIT6) v(HIT7) v(HIT8) v(HIT9) v(HIT10) v(HIT11) v(HIT12) v(HIT13) v(HIT14) v(HIT15) v(HITANY) v(HITADDR0) v(HITADDR1) v(HITADDR2) v(HITADDR3)

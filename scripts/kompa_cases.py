@@ -8,16 +8,20 @@ The golden model gives, after each cycle, the flags HIT[15:0], HITANY and HITADD
 flags change only on a search and hold through writes and idle cycles; they are 0 after wake until the
 first search.
 
-Stimulus: inputs change at the falling CLK edge before the edge that samples them (10 ns of setup and of
-hold at 50 MHz); edges of 100 ps. The macro starts asleep (SLEEP=1 at the operating point, so every
-register and flag starts from its reset) and wakes at T_WAKE; the first edge is at T_FIRST.
+Stimulus: inputs change the datasheet's D setup time plus 1 ns (INPUT_LEAD) before the edge that samples
+them, so the ones count's setup is exercised at every corner, and hold until then in the next cycle; edges
+of 100 ps at the bench's sources, which reach the pins through kit buffers (benches/kompa_dut.sp). The macro
+starts asleep and wakes at T_WAKE; the first edge is at T_FIRST, 20 ns after the wake, as in the
+specification's wake figure.
 """
 
 import random
 
 PERIOD = 20e-9
 T_WAKE = 2e-9
-T_FIRST = 40e-9
+T_FIRST = 22e-9
+SETUP = 2.2e-9                  # D setup time at ss_cold (datasheet): ones count of 5 adder levels and the register
+INPUT_LEAD = SETUP + 1e-9
 EDGE = 0.1e-9
 WORDS, BITS, PBITS = 16, 12, 4
 EMPTY = 0xF
@@ -100,7 +104,7 @@ def stimulus(cycles, sleep=None, t_first=None, t_wake=None, clock_off=None, guar
         lines.append(f"VCLK CLK 0 pwl({pwl(steps)})")
     sig = {name: [] for name in ["WE", "SE", "VALID"] + [f"ADDR{i}" for i in range(4)] + [f"D{i}" for i in range(BITS)]}
     for k, c in enumerate(cycles):
-        t = edge_time(k, t_first) - PERIOD / 2  # the falling edge before the sampling edge
+        t = edge_time(k, t_first) - INPUT_LEAD
         we = c[0] == "W"
         se = c[0] == "S"
         addr = c[1] if we else 0
@@ -171,9 +175,9 @@ def initial_contents(words, codes, dut="xdut"):
         cells = [(f"b{b}", (words[w] >> b) & 1) for b in range(BITS)] + [(f"p{j}", (codes[w] >> j) & 1) for j in range(PBITS)]
         for name, q in cells:
             ic.append(f"v({dut}.xcore.xr{w}{name}.q)={1.0 if q else 0} v({dut}.xcore.xr{w}{name}.qb)={0 if q else 1.0}")
-    # the header's sleep-entry delay as after a long sleep (every bench starts asleep): x high, xb low, the
-    # header gate high; from 0 V, x would sit at zero bias on a weakly driven node (notes/timestep_too_small.md)
-    ic += [f"v({dut}.xhdr.x)=1.0 v({dut}.xhdr.xb)=0 v({dut}.xhdr.hg)=1.0"]
+    # the sleep latch asleep and the header off, as after a long sleep (every bench starts asleep); SLEEP's pin
+    # starts high too, so the latch does not see the input buffer's first picoseconds as a wake
+    ic += [f"v({dut}.xhdr.asleep)=1.0 v({dut}.xhdr.asleepb)=0 v({dut}.xhdr.hg)=1.0 v(SLEEP_PIN)=1.0"]
     return "".join(f".ic {' '.join(ic[i:i + 4])}\n" for i in range(0, len(ic), 4))
 
 

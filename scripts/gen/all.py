@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes the project's generated SPICE files: each generator below writes one block or block bench (the
-regular structures: the core's 17 rows, the decoder, the encoder, the adders, the drivers, the header's
-clamps), and this script marks each output as generated. Run: python3 scripts/gen/all.py (make gen).
+regular structures: the core's 17 rows, the encoder, the adders, the drivers), and this script marks
+each output as generated. Run: python3 scripts/gen/all.py (make gen).
 KOMPA_ROOT names another root to write into (the tests compare such a copy with the committed files)."""
 
 import os
@@ -19,12 +19,8 @@ GENERATORS = {
     "periphery/sldrv.py": "spice/kompa_sldrv.sp",
     "periphery/sldrv_tb.py": "benches/blocks/kompa_sldrv_tb.sp",
     "periphery/wrdrv.py": "spice/kompa_wrdrv.sp",
-    "periphery/dec.py": "spice/kompa_decoder.sp",
-    "periphery/dec_tb.py": "benches/blocks/kompa_decoder_tb.sp",
     "periphery/enc.py": "spice/kompa_encoder.sp",
     "periphery/enc_tb.py": "benches/blocks/kompa_encoder_tb.sp",
-    "header/gen_block.py": "spice/kompa_header.sp",
-    "header/gen_tb.py": "benches/blocks/kompa_header_tb.sp",
 }
 
 

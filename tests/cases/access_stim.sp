@@ -1,23 +1,23 @@
 * access: one hit, several hits, none; contents preloaded, seed 7001: written by scripts/gen_cases.py (generated; do not edit, run make cases)
-VCLK CLK 0 pulse(0 {vdd} 39.950n 0.1n 0.1n 9.9n 20n)
+VCLK CLK 0 pulse(0 {vdd} 21.950n 0.1n 0.1n 9.9n 20n)
 VWE WE 0 pwl(0.0000n 0)
-VSE SE 0 pwl(0.0000n 0 50.0000n 0 50.1000n {vdd})
-VVALID VALID 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd})
+VSE SE 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd})
+VVALID VALID 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd})
 VADDR0 ADDR0 0 pwl(0.0000n 0)
 VADDR1 ADDR1 0 pwl(0.0000n 0)
 VADDR2 ADDR2 0 pwl(0.0000n 0)
 VADDR3 ADDR3 0 pwl(0.0000n 0)
-VD0 D0 0 pwl(0.0000n 0 50.0000n 0 50.1000n {vdd} 90.0000n {vdd} 90.1000n 0 110.0000n 0 110.1000n {vdd})
-VD1 D1 0 pwl(0.0000n 0 70.0000n 0 70.1000n {vdd} 110.0000n {vdd} 110.1000n 0 130.0000n 0 130.1000n {vdd})
-VD2 D2 0 pwl(0.0000n 0 50.0000n 0 50.1000n {vdd} 70.0000n {vdd} 70.1000n 0 90.0000n 0 90.1000n {vdd} 130.0000n {vdd} 130.1000n 0)
+VD0 D0 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 78.8000n {vdd} 78.9000n 0 98.8000n 0 98.9000n {vdd})
+VD1 D1 0 pwl(0.0000n 0 58.8000n 0 58.9000n {vdd} 98.8000n {vdd} 98.9000n 0 118.8000n 0 118.9000n {vdd})
+VD2 D2 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 58.8000n {vdd} 58.9000n 0 78.8000n 0 78.9000n {vdd} 118.8000n {vdd} 118.9000n 0)
 VD3 D3 0 pwl(0.0000n 0)
 VD4 D4 0 pwl(0.0000n 0)
-VD5 D5 0 pwl(0.0000n 0 50.0000n 0 50.1000n {vdd} 70.0000n {vdd} 70.1000n 0 90.0000n 0 90.1000n {vdd} 130.0000n {vdd} 130.1000n 0)
-VD6 D6 0 pwl(0.0000n 0 70.0000n 0 70.1000n {vdd} 90.0000n {vdd} 90.1000n 0 130.0000n 0 130.1000n {vdd})
-VD7 D7 0 pwl(0.0000n 0 50.0000n 0 50.1000n {vdd})
-VD8 D8 0 pwl(0.0000n 0 50.0000n 0 50.1000n {vdd})
-VD9 D9 0 pwl(0.0000n 0 50.0000n 0 50.1000n {vdd} 70.0000n {vdd} 70.1000n 0 90.0000n 0 90.1000n {vdd} 130.0000n {vdd} 130.1000n 0)
-VD10 D10 0 pwl(0.0000n 0 70.0000n 0 70.1000n {vdd} 90.0000n {vdd} 90.1000n 0 130.0000n 0 130.1000n {vdd})
+VD5 D5 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 58.8000n {vdd} 58.9000n 0 78.8000n 0 78.9000n {vdd} 118.8000n {vdd} 118.9000n 0)
+VD6 D6 0 pwl(0.0000n 0 58.8000n 0 58.9000n {vdd} 78.8000n {vdd} 78.9000n 0 118.8000n 0 118.9000n {vdd})
+VD7 D7 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd})
+VD8 D8 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd})
+VD9 D9 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 58.8000n {vdd} 58.9000n 0 78.8000n 0 78.9000n {vdd} 118.8000n {vdd} 118.9000n 0)
+VD10 D10 0 pwl(0.0000n 0 58.8000n 0 58.9000n {vdd} 78.8000n {vdd} 78.9000n 0 118.8000n 0 118.9000n {vdd})
 VD11 D11 0 pwl(0.0000n 0)
 VSLEEP SLEEP 0 pwl(0.0000n {vdd} 2.0000n {vdd} 2.1000n 0)
 VTEST TEST 0 0
@@ -85,4 +85,4 @@ VTEST TEST 0 0
 .ic v(xdut.xcore.xr15b4.q)=0 v(xdut.xcore.xr15b4.qb)=1.0 v(xdut.xcore.xr15b5.q)=0 v(xdut.xcore.xr15b5.qb)=1.0 v(xdut.xcore.xr15b6.q)=1.0 v(xdut.xcore.xr15b6.qb)=0 v(xdut.xcore.xr15b7.q)=1.0 v(xdut.xcore.xr15b7.qb)=0
 .ic v(xdut.xcore.xr15b8.q)=1.0 v(xdut.xcore.xr15b8.qb)=0 v(xdut.xcore.xr15b9.q)=0 v(xdut.xcore.xr15b9.qb)=1.0 v(xdut.xcore.xr15b10.q)=1.0 v(xdut.xcore.xr15b10.qb)=0 v(xdut.xcore.xr15b11.q)=0 v(xdut.xcore.xr15b11.qb)=1.0
 .ic v(xdut.xcore.xr15p0.q)=0 v(xdut.xcore.xr15p0.qb)=1.0 v(xdut.xcore.xr15p1.q)=1.0 v(xdut.xcore.xr15p1.qb)=0 v(xdut.xcore.xr15p2.q)=1.0 v(xdut.xcore.xr15p2.qb)=0 v(xdut.xcore.xr15p3.q)=0 v(xdut.xcore.xr15p3.qb)=1.0
-.ic v(xdut.xhdr.x)=1.0 v(xdut.xhdr.xb)=0 v(xdut.xhdr.hg)=1.0
+.ic v(xdut.xhdr.asleep)=1.0 v(xdut.xhdr.asleepb)=0 v(xdut.xhdr.hg)=1.0 v(SLEEP_PIN)=1.0

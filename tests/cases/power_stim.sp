@@ -1,24 +1,24 @@
 * power: 32 back-to-back random searches, seed 7002: written by scripts/gen_cases.py (generated; do not edit, run make cases)
-VCLK CLK 0 pulse(0 {vdd} 39.950n 0.1n 0.1n 9.9n 20n)
+VCLK CLK 0 pulse(0 {vdd} 21.950n 0.1n 0.1n 9.9n 20n)
 VWE WE 0 pwl(0.0000n 0)
-VSE SE 0 pwl(0.0000n 0 50.0000n 0 50.1000n {vdd} 690.0000n {vdd} 690.1000n 0)
-VVALID VALID 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd})
+VSE SE 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 678.8000n {vdd} 678.9000n 0)
+VVALID VALID 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd})
 VADDR0 ADDR0 0 pwl(0.0000n 0)
 VADDR1 ADDR1 0 pwl(0.0000n 0)
 VADDR2 ADDR2 0 pwl(0.0000n 0)
 VADDR3 ADDR3 0 pwl(0.0000n 0)
-VD0 D0 0 pwl(0.0000n 0 50.0000n 0 50.1000n {vdd} 70.0000n {vdd} 70.1000n 0 130.0000n 0 130.1000n {vdd} 210.0000n {vdd} 210.1000n 0 250.0000n 0 250.1000n {vdd} 270.0000n {vdd} 270.1000n 0 290.0000n 0 290.1000n {vdd} 310.0000n {vdd} 310.1000n 0 330.0000n 0 330.1000n {vdd} 350.0000n {vdd} 350.1000n 0 390.0000n 0 390.1000n {vdd} 470.0000n {vdd} 470.1000n 0 490.0000n 0 490.1000n {vdd} 530.0000n {vdd} 530.1000n 0 670.0000n 0 670.1000n {vdd} 690.0000n {vdd} 690.1000n 0)
-VD1 D1 0 pwl(0.0000n 0 50.0000n 0 50.1000n {vdd} 110.0000n {vdd} 110.1000n 0 130.0000n 0 130.1000n {vdd} 210.0000n {vdd} 210.1000n 0 290.0000n 0 290.1000n {vdd} 410.0000n {vdd} 410.1000n 0 430.0000n 0 430.1000n {vdd} 450.0000n {vdd} 450.1000n 0 530.0000n 0 530.1000n {vdd} 590.0000n {vdd} 590.1000n 0 610.0000n 0 610.1000n {vdd} 630.0000n {vdd} 630.1000n 0 670.0000n 0 670.1000n {vdd} 690.0000n {vdd} 690.1000n 0)
-VD2 D2 0 pwl(0.0000n 0 50.0000n 0 50.1000n {vdd} 110.0000n {vdd} 110.1000n 0 130.0000n 0 130.1000n {vdd} 250.0000n {vdd} 250.1000n 0 270.0000n 0 270.1000n {vdd} 310.0000n {vdd} 310.1000n 0 330.0000n 0 330.1000n {vdd} 370.0000n {vdd} 370.1000n 0 390.0000n 0 390.1000n {vdd} 410.0000n {vdd} 410.1000n 0 490.0000n 0 490.1000n {vdd} 610.0000n {vdd} 610.1000n 0 670.0000n 0 670.1000n {vdd} 690.0000n {vdd} 690.1000n 0)
-VD3 D3 0 pwl(0.0000n 0 50.0000n 0 50.1000n {vdd} 70.0000n {vdd} 70.1000n 0 130.0000n 0 130.1000n {vdd} 190.0000n {vdd} 190.1000n 0 250.0000n 0 250.1000n {vdd} 270.0000n {vdd} 270.1000n 0 330.0000n 0 330.1000n {vdd} 370.0000n {vdd} 370.1000n 0 410.0000n 0 410.1000n {vdd} 470.0000n {vdd} 470.1000n 0 510.0000n 0 510.1000n {vdd} 570.0000n {vdd} 570.1000n 0 590.0000n 0 590.1000n {vdd} 610.0000n {vdd} 610.1000n 0 670.0000n 0 670.1000n {vdd} 690.0000n {vdd} 690.1000n 0)
-VD4 D4 0 pwl(0.0000n 0 70.0000n 0 70.1000n {vdd} 90.0000n {vdd} 90.1000n 0 110.0000n 0 110.1000n {vdd} 150.0000n {vdd} 150.1000n 0 210.0000n 0 210.1000n {vdd} 290.0000n {vdd} 290.1000n 0 310.0000n 0 310.1000n {vdd} 350.0000n {vdd} 350.1000n 0 370.0000n 0 370.1000n {vdd} 390.0000n {vdd} 390.1000n 0 410.0000n 0 410.1000n {vdd} 430.0000n {vdd} 430.1000n 0 450.0000n 0 450.1000n {vdd} 490.0000n {vdd} 490.1000n 0 510.0000n 0 510.1000n {vdd} 570.0000n {vdd} 570.1000n 0 610.0000n 0 610.1000n {vdd} 670.0000n {vdd} 670.1000n 0)
-VD5 D5 0 pwl(0.0000n 0 50.0000n 0 50.1000n {vdd} 110.0000n {vdd} 110.1000n 0 150.0000n 0 150.1000n {vdd} 170.0000n {vdd} 170.1000n 0 190.0000n 0 190.1000n {vdd} 290.0000n {vdd} 290.1000n 0 330.0000n 0 330.1000n {vdd} 350.0000n {vdd} 350.1000n 0 390.0000n 0 390.1000n {vdd} 430.0000n {vdd} 430.1000n 0 450.0000n 0 450.1000n {vdd} 470.0000n {vdd} 470.1000n 0 490.0000n 0 490.1000n {vdd} 510.0000n {vdd} 510.1000n 0 530.0000n 0 530.1000n {vdd} 550.0000n {vdd} 550.1000n 0 590.0000n 0 590.1000n {vdd} 610.0000n {vdd} 610.1000n 0 670.0000n 0 670.1000n {vdd} 690.0000n {vdd} 690.1000n 0)
-VD6 D6 0 pwl(0.0000n 0 70.0000n 0 70.1000n {vdd} 90.0000n {vdd} 90.1000n 0 110.0000n 0 110.1000n {vdd} 130.0000n {vdd} 130.1000n 0 170.0000n 0 170.1000n {vdd} 190.0000n {vdd} 190.1000n 0 250.0000n 0 250.1000n {vdd} 270.0000n {vdd} 270.1000n 0 330.0000n 0 330.1000n {vdd} 370.0000n {vdd} 370.1000n 0 390.0000n 0 390.1000n {vdd} 510.0000n {vdd} 510.1000n 0 530.0000n 0 530.1000n {vdd} 610.0000n {vdd} 610.1000n 0 630.0000n 0 630.1000n {vdd} 670.0000n {vdd} 670.1000n 0)
-VD7 D7 0 pwl(0.0000n 0 50.0000n 0 50.1000n {vdd} 70.0000n {vdd} 70.1000n 0 130.0000n 0 130.1000n {vdd} 170.0000n {vdd} 170.1000n 0 250.0000n 0 250.1000n {vdd} 270.0000n {vdd} 270.1000n 0 290.0000n 0 290.1000n {vdd} 310.0000n {vdd} 310.1000n 0 390.0000n 0 390.1000n {vdd} 430.0000n {vdd} 430.1000n 0 450.0000n 0 450.1000n {vdd} 490.0000n {vdd} 490.1000n 0 550.0000n 0 550.1000n {vdd} 570.0000n {vdd} 570.1000n 0 630.0000n 0 630.1000n {vdd} 670.0000n {vdd} 670.1000n 0)
-VD8 D8 0 pwl(0.0000n 0 90.0000n 0 90.1000n {vdd} 110.0000n {vdd} 110.1000n 0 130.0000n 0 130.1000n {vdd} 150.0000n {vdd} 150.1000n 0 290.0000n 0 290.1000n {vdd} 310.0000n {vdd} 310.1000n 0 350.0000n 0 350.1000n {vdd} 370.0000n {vdd} 370.1000n 0 390.0000n 0 390.1000n {vdd} 410.0000n {vdd} 410.1000n 0 430.0000n 0 430.1000n {vdd} 450.0000n {vdd} 450.1000n 0 490.0000n 0 490.1000n {vdd} 510.0000n {vdd} 510.1000n 0 550.0000n 0 550.1000n {vdd} 590.0000n {vdd} 590.1000n 0)
-VD9 D9 0 pwl(0.0000n 0 130.0000n 0 130.1000n {vdd} 150.0000n {vdd} 150.1000n 0 310.0000n 0 310.1000n {vdd} 350.0000n {vdd} 350.1000n 0 370.0000n 0 370.1000n {vdd} 390.0000n {vdd} 390.1000n 0 490.0000n 0 490.1000n {vdd} 550.0000n {vdd} 550.1000n 0 570.0000n 0 570.1000n {vdd} 590.0000n {vdd} 590.1000n 0 610.0000n 0 610.1000n {vdd} 630.0000n {vdd} 630.1000n 0 670.0000n 0 670.1000n {vdd} 690.0000n {vdd} 690.1000n 0)
-VD10 D10 0 pwl(0.0000n 0 90.0000n 0 90.1000n {vdd} 130.0000n {vdd} 130.1000n 0 190.0000n 0 190.1000n {vdd} 210.0000n {vdd} 210.1000n 0 350.0000n 0 350.1000n {vdd} 370.0000n {vdd} 370.1000n 0 510.0000n 0 510.1000n {vdd} 530.0000n {vdd} 530.1000n 0 590.0000n 0 590.1000n {vdd} 610.0000n {vdd} 610.1000n 0 670.0000n 0 670.1000n {vdd} 690.0000n {vdd} 690.1000n 0)
-VD11 D11 0 pwl(0.0000n 0 50.0000n 0 50.1000n {vdd} 70.0000n {vdd} 70.1000n 0 110.0000n 0 110.1000n {vdd} 330.0000n {vdd} 330.1000n 0 370.0000n 0 370.1000n {vdd} 430.0000n {vdd} 430.1000n 0 450.0000n 0 450.1000n {vdd} 470.0000n {vdd} 470.1000n 0 490.0000n 0 490.1000n {vdd} 550.0000n {vdd} 550.1000n 0 590.0000n 0 590.1000n {vdd} 630.0000n {vdd} 630.1000n 0 670.0000n 0 670.1000n {vdd} 690.0000n {vdd} 690.1000n 0)
+VD0 D0 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 58.8000n {vdd} 58.9000n 0 118.8000n 0 118.9000n {vdd} 198.8000n {vdd} 198.9000n 0 238.8000n 0 238.9000n {vdd} 258.8000n {vdd} 258.9000n 0 278.8000n 0 278.9000n {vdd} 298.8000n {vdd} 298.9000n 0 318.8000n 0 318.9000n {vdd} 338.8000n {vdd} 338.9000n 0 378.8000n 0 378.9000n {vdd} 458.8000n {vdd} 458.9000n 0 478.8000n 0 478.9000n {vdd} 518.8000n {vdd} 518.9000n 0 658.8000n 0 658.9000n {vdd} 678.8000n {vdd} 678.9000n 0)
+VD1 D1 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 98.8000n {vdd} 98.9000n 0 118.8000n 0 118.9000n {vdd} 198.8000n {vdd} 198.9000n 0 278.8000n 0 278.9000n {vdd} 398.8000n {vdd} 398.9000n 0 418.8000n 0 418.9000n {vdd} 438.8000n {vdd} 438.9000n 0 518.8000n 0 518.9000n {vdd} 578.8000n {vdd} 578.9000n 0 598.8000n 0 598.9000n {vdd} 618.8000n {vdd} 618.9000n 0 658.8000n 0 658.9000n {vdd} 678.8000n {vdd} 678.9000n 0)
+VD2 D2 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 98.8000n {vdd} 98.9000n 0 118.8000n 0 118.9000n {vdd} 238.8000n {vdd} 238.9000n 0 258.8000n 0 258.9000n {vdd} 298.8000n {vdd} 298.9000n 0 318.8000n 0 318.9000n {vdd} 358.8000n {vdd} 358.9000n 0 378.8000n 0 378.9000n {vdd} 398.8000n {vdd} 398.9000n 0 478.8000n 0 478.9000n {vdd} 598.8000n {vdd} 598.9000n 0 658.8000n 0 658.9000n {vdd} 678.8000n {vdd} 678.9000n 0)
+VD3 D3 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 58.8000n {vdd} 58.9000n 0 118.8000n 0 118.9000n {vdd} 178.8000n {vdd} 178.9000n 0 238.8000n 0 238.9000n {vdd} 258.8000n {vdd} 258.9000n 0 318.8000n 0 318.9000n {vdd} 358.8000n {vdd} 358.9000n 0 398.8000n 0 398.9000n {vdd} 458.8000n {vdd} 458.9000n 0 498.8000n 0 498.9000n {vdd} 558.8000n {vdd} 558.9000n 0 578.8000n 0 578.9000n {vdd} 598.8000n {vdd} 598.9000n 0 658.8000n 0 658.9000n {vdd} 678.8000n {vdd} 678.9000n 0)
+VD4 D4 0 pwl(0.0000n 0 58.8000n 0 58.9000n {vdd} 78.8000n {vdd} 78.9000n 0 98.8000n 0 98.9000n {vdd} 138.8000n {vdd} 138.9000n 0 198.8000n 0 198.9000n {vdd} 278.8000n {vdd} 278.9000n 0 298.8000n 0 298.9000n {vdd} 338.8000n {vdd} 338.9000n 0 358.8000n 0 358.9000n {vdd} 378.8000n {vdd} 378.9000n 0 398.8000n 0 398.9000n {vdd} 418.8000n {vdd} 418.9000n 0 438.8000n 0 438.9000n {vdd} 478.8000n {vdd} 478.9000n 0 498.8000n 0 498.9000n {vdd} 558.8000n {vdd} 558.9000n 0 598.8000n 0 598.9000n {vdd} 658.8000n {vdd} 658.9000n 0)
+VD5 D5 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 98.8000n {vdd} 98.9000n 0 138.8000n 0 138.9000n {vdd} 158.8000n {vdd} 158.9000n 0 178.8000n 0 178.9000n {vdd} 278.8000n {vdd} 278.9000n 0 318.8000n 0 318.9000n {vdd} 338.8000n {vdd} 338.9000n 0 378.8000n 0 378.9000n {vdd} 418.8000n {vdd} 418.9000n 0 438.8000n 0 438.9000n {vdd} 458.8000n {vdd} 458.9000n 0 478.8000n 0 478.9000n {vdd} 498.8000n {vdd} 498.9000n 0 518.8000n 0 518.9000n {vdd} 538.8000n {vdd} 538.9000n 0 578.8000n 0 578.9000n {vdd} 598.8000n {vdd} 598.9000n 0 658.8000n 0 658.9000n {vdd} 678.8000n {vdd} 678.9000n 0)
+VD6 D6 0 pwl(0.0000n 0 58.8000n 0 58.9000n {vdd} 78.8000n {vdd} 78.9000n 0 98.8000n 0 98.9000n {vdd} 118.8000n {vdd} 118.9000n 0 158.8000n 0 158.9000n {vdd} 178.8000n {vdd} 178.9000n 0 238.8000n 0 238.9000n {vdd} 258.8000n {vdd} 258.9000n 0 318.8000n 0 318.9000n {vdd} 358.8000n {vdd} 358.9000n 0 378.8000n 0 378.9000n {vdd} 498.8000n {vdd} 498.9000n 0 518.8000n 0 518.9000n {vdd} 598.8000n {vdd} 598.9000n 0 618.8000n 0 618.9000n {vdd} 658.8000n {vdd} 658.9000n 0)
+VD7 D7 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 58.8000n {vdd} 58.9000n 0 118.8000n 0 118.9000n {vdd} 158.8000n {vdd} 158.9000n 0 238.8000n 0 238.9000n {vdd} 258.8000n {vdd} 258.9000n 0 278.8000n 0 278.9000n {vdd} 298.8000n {vdd} 298.9000n 0 378.8000n 0 378.9000n {vdd} 418.8000n {vdd} 418.9000n 0 438.8000n 0 438.9000n {vdd} 478.8000n {vdd} 478.9000n 0 538.8000n 0 538.9000n {vdd} 558.8000n {vdd} 558.9000n 0 618.8000n 0 618.9000n {vdd} 658.8000n {vdd} 658.9000n 0)
+VD8 D8 0 pwl(0.0000n 0 78.8000n 0 78.9000n {vdd} 98.8000n {vdd} 98.9000n 0 118.8000n 0 118.9000n {vdd} 138.8000n {vdd} 138.9000n 0 278.8000n 0 278.9000n {vdd} 298.8000n {vdd} 298.9000n 0 338.8000n 0 338.9000n {vdd} 358.8000n {vdd} 358.9000n 0 378.8000n 0 378.9000n {vdd} 398.8000n {vdd} 398.9000n 0 418.8000n 0 418.9000n {vdd} 438.8000n {vdd} 438.9000n 0 478.8000n 0 478.9000n {vdd} 498.8000n {vdd} 498.9000n 0 538.8000n 0 538.9000n {vdd} 578.8000n {vdd} 578.9000n 0)
+VD9 D9 0 pwl(0.0000n 0 118.8000n 0 118.9000n {vdd} 138.8000n {vdd} 138.9000n 0 298.8000n 0 298.9000n {vdd} 338.8000n {vdd} 338.9000n 0 358.8000n 0 358.9000n {vdd} 378.8000n {vdd} 378.9000n 0 478.8000n 0 478.9000n {vdd} 538.8000n {vdd} 538.9000n 0 558.8000n 0 558.9000n {vdd} 578.8000n {vdd} 578.9000n 0 598.8000n 0 598.9000n {vdd} 618.8000n {vdd} 618.9000n 0 658.8000n 0 658.9000n {vdd} 678.8000n {vdd} 678.9000n 0)
+VD10 D10 0 pwl(0.0000n 0 78.8000n 0 78.9000n {vdd} 118.8000n {vdd} 118.9000n 0 178.8000n 0 178.9000n {vdd} 198.8000n {vdd} 198.9000n 0 338.8000n 0 338.9000n {vdd} 358.8000n {vdd} 358.9000n 0 498.8000n 0 498.9000n {vdd} 518.8000n {vdd} 518.9000n 0 578.8000n 0 578.9000n {vdd} 598.8000n {vdd} 598.9000n 0 658.8000n 0 658.9000n {vdd} 678.8000n {vdd} 678.9000n 0)
+VD11 D11 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 58.8000n {vdd} 58.9000n 0 98.8000n 0 98.9000n {vdd} 318.8000n {vdd} 318.9000n 0 358.8000n 0 358.9000n {vdd} 418.8000n {vdd} 418.9000n 0 438.8000n 0 438.9000n {vdd} 458.8000n {vdd} 458.9000n 0 478.8000n 0 478.9000n {vdd} 538.8000n {vdd} 538.9000n 0 578.8000n 0 578.9000n {vdd} 618.8000n {vdd} 618.9000n 0 658.8000n 0 658.9000n {vdd} 678.8000n {vdd} 678.9000n 0)
 VSLEEP SLEEP 0 pwl(0.0000n {vdd} 2.0000n {vdd} 2.1000n 0)
 VTEST TEST 0 0
 .ic v(xdut.xcore.xr0b0.q)=0 v(xdut.xcore.xr0b0.qb)=1.0 v(xdut.xcore.xr0b1.q)=0 v(xdut.xcore.xr0b1.qb)=1.0 v(xdut.xcore.xr0b2.q)=0 v(xdut.xcore.xr0b2.qb)=1.0 v(xdut.xcore.xr0b3.q)=0 v(xdut.xcore.xr0b3.qb)=1.0
@@ -85,4 +85,4 @@ VTEST TEST 0 0
 .ic v(xdut.xcore.xr15b4.q)=0 v(xdut.xcore.xr15b4.qb)=1.0 v(xdut.xcore.xr15b5.q)=1.0 v(xdut.xcore.xr15b5.qb)=0 v(xdut.xcore.xr15b6.q)=0 v(xdut.xcore.xr15b6.qb)=1.0 v(xdut.xcore.xr15b7.q)=1.0 v(xdut.xcore.xr15b7.qb)=0
 .ic v(xdut.xcore.xr15b8.q)=1.0 v(xdut.xcore.xr15b8.qb)=0 v(xdut.xcore.xr15b9.q)=0 v(xdut.xcore.xr15b9.qb)=1.0 v(xdut.xcore.xr15b10.q)=1.0 v(xdut.xcore.xr15b10.qb)=0 v(xdut.xcore.xr15b11.q)=1.0 v(xdut.xcore.xr15b11.qb)=0
 .ic v(xdut.xcore.xr15p0.q)=0 v(xdut.xcore.xr15p0.qb)=1.0 v(xdut.xcore.xr15p1.q)=0 v(xdut.xcore.xr15p1.qb)=1.0 v(xdut.xcore.xr15p2.q)=0 v(xdut.xcore.xr15p2.qb)=1.0 v(xdut.xcore.xr15p3.q)=1.0 v(xdut.xcore.xr15p3.qb)=0
-.ic v(xdut.xhdr.x)=1.0 v(xdut.xhdr.xb)=0 v(xdut.xhdr.hg)=1.0
+.ic v(xdut.xhdr.asleep)=1.0 v(xdut.xhdr.asleepb)=0 v(xdut.xhdr.hg)=1.0 v(SLEEP_PIN)=1.0

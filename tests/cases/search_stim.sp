@@ -1,24 +1,24 @@
 * search pattern, seed 20261222: written by scripts/gen_cases.py (generated; do not edit, run make cases)
-VCLK CLK 0 pulse(0 {vdd} 39.950n 0.1n 0.1n 9.9n 20n)
-VWE WE 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 370.0000n {vdd} 370.1000n 0 910.0000n 0 910.1000n {vdd} 930.0000n {vdd} 930.1000n 0 990.0000n 0 990.1000n {vdd} 1010.0000n {vdd} 1010.1000n 0 1050.0000n 0 1050.1000n {vdd} 1070.0000n {vdd} 1070.1000n 0)
-VSE SE 0 pwl(0.0000n 0 370.0000n 0 370.1000n {vdd} 910.0000n {vdd} 910.1000n 0 950.0000n 0 950.1000n {vdd} 990.0000n {vdd} 990.1000n 0 1010.0000n 0 1010.1000n {vdd} 1050.0000n {vdd} 1050.1000n 0 1070.0000n 0 1070.1000n {vdd})
-VVALID VALID 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 230.0000n {vdd} 230.1000n 0 250.0000n 0 250.1000n {vdd} 330.0000n {vdd} 330.1000n 0 350.0000n 0 350.1000n {vdd} 1050.0000n {vdd} 1050.1000n 0 1070.0000n 0 1070.1000n {vdd})
-VADDR0 ADDR0 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 50.0000n {vdd} 50.1000n 0 70.0000n 0 70.1000n {vdd} 90.0000n {vdd} 90.1000n 0 110.0000n 0 110.1000n {vdd} 130.0000n {vdd} 130.1000n 0 150.0000n 0 150.1000n {vdd} 170.0000n {vdd} 170.1000n 0 190.0000n 0 190.1000n {vdd} 210.0000n {vdd} 210.1000n 0 230.0000n 0 230.1000n {vdd} 250.0000n {vdd} 250.1000n 0 270.0000n 0 270.1000n {vdd} 290.0000n {vdd} 290.1000n 0 310.0000n 0 310.1000n {vdd} 330.0000n {vdd} 330.1000n 0 350.0000n 0 350.1000n {vdd} 370.0000n {vdd} 370.1000n 0 910.0000n 0 910.1000n {vdd} 930.0000n {vdd} 930.1000n 0 990.0000n 0 990.1000n {vdd} 1010.0000n {vdd} 1010.1000n 0 1050.0000n 0 1050.1000n {vdd} 1070.0000n {vdd} 1070.1000n 0)
-VADDR1 ADDR1 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 50.0000n {vdd} 50.1000n 0 90.0000n 0 90.1000n {vdd} 130.0000n {vdd} 130.1000n 0 170.0000n 0 170.1000n {vdd} 210.0000n {vdd} 210.1000n 0 250.0000n 0 250.1000n {vdd} 290.0000n {vdd} 290.1000n 0 330.0000n 0 330.1000n {vdd} 370.0000n {vdd} 370.1000n 0 910.0000n 0 910.1000n {vdd} 930.0000n {vdd} 930.1000n 0 990.0000n 0 990.1000n {vdd} 1010.0000n {vdd} 1010.1000n 0 1050.0000n 0 1050.1000n {vdd} 1070.0000n {vdd} 1070.1000n 0)
-VADDR2 ADDR2 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 50.0000n {vdd} 50.1000n 0 130.0000n 0 130.1000n {vdd} 210.0000n {vdd} 210.1000n 0 290.0000n 0 290.1000n {vdd} 370.0000n {vdd} 370.1000n 0 910.0000n 0 910.1000n {vdd} 930.0000n {vdd} 930.1000n 0 990.0000n 0 990.1000n {vdd} 1010.0000n {vdd} 1010.1000n 0)
-VADDR3 ADDR3 0 pwl(0.0000n 0 210.0000n 0 210.1000n {vdd} 370.0000n {vdd} 370.1000n 0)
-VD0 D0 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 50.0000n {vdd} 50.1000n 0 90.0000n 0 90.1000n {vdd} 170.0000n {vdd} 170.1000n 0 230.0000n 0 230.1000n {vdd} 330.0000n {vdd} 330.1000n 0 370.0000n 0 370.1000n {vdd} 470.0000n {vdd} 470.1000n 0 490.0000n 0 490.1000n {vdd} 570.0000n {vdd} 570.1000n 0 630.0000n 0 630.1000n {vdd} 650.0000n {vdd} 650.1000n 0 670.0000n 0 670.1000n {vdd} 690.0000n {vdd} 690.1000n 0 710.0000n 0 710.1000n {vdd} 730.0000n {vdd} 730.1000n 0 750.0000n 0 750.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 890.0000n {vdd} 890.1000n 0 910.0000n 0 910.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 990.0000n {vdd} 990.1000n 0 1030.0000n 0 1030.1000n {vdd})
-VD1 D1 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 130.0000n {vdd} 130.1000n 0 150.0000n 0 150.1000n {vdd} 190.0000n {vdd} 190.1000n 0 210.0000n 0 210.1000n {vdd} 230.0000n {vdd} 230.1000n 0 250.0000n 0 250.1000n {vdd} 290.0000n {vdd} 290.1000n 0 310.0000n 0 310.1000n {vdd} 330.0000n {vdd} 330.1000n 0 390.0000n 0 390.1000n {vdd} 490.0000n {vdd} 490.1000n 0 510.0000n 0 510.1000n {vdd} 550.0000n {vdd} 550.1000n 0 590.0000n 0 590.1000n {vdd} 610.0000n {vdd} 610.1000n 0 630.0000n 0 630.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 830.0000n {vdd} 830.1000n 0 850.0000n 0 850.1000n {vdd} 870.0000n {vdd} 870.1000n 0 890.0000n 0 890.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 970.0000n {vdd} 970.1000n 0 1030.0000n 0 1030.1000n {vdd})
-VD2 D2 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 190.0000n {vdd} 190.1000n 0 210.0000n 0 210.1000n {vdd} 250.0000n {vdd} 250.1000n 0 270.0000n 0 270.1000n {vdd} 310.0000n {vdd} 310.1000n 0 330.0000n 0 330.1000n {vdd} 370.0000n {vdd} 370.1000n 0 410.0000n 0 410.1000n {vdd} 510.0000n {vdd} 510.1000n 0 550.0000n 0 550.1000n {vdd} 610.0000n {vdd} 610.1000n 0 630.0000n 0 630.1000n {vdd} 710.0000n {vdd} 710.1000n 0 730.0000n 0 730.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 830.0000n {vdd} 830.1000n 0 870.0000n 0 870.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 990.0000n {vdd} 990.1000n 0 1030.0000n 0 1030.1000n {vdd})
-VD3 D3 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 90.0000n {vdd} 90.1000n 0 110.0000n 0 110.1000n {vdd} 150.0000n {vdd} 150.1000n 0 170.0000n 0 170.1000n {vdd} 190.0000n {vdd} 190.1000n 0 290.0000n 0 290.1000n {vdd} 310.0000n {vdd} 310.1000n 0 330.0000n 0 330.1000n {vdd} 370.0000n {vdd} 370.1000n 0 410.0000n 0 410.1000n {vdd} 430.0000n {vdd} 430.1000n 0 450.0000n 0 450.1000n {vdd} 470.0000n {vdd} 470.1000n 0 490.0000n 0 490.1000n {vdd} 510.0000n {vdd} 510.1000n 0 550.0000n 0 550.1000n {vdd} 610.0000n {vdd} 610.1000n 0 650.0000n 0 650.1000n {vdd} 670.0000n {vdd} 670.1000n 0 690.0000n 0 690.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 870.0000n {vdd} 870.1000n 0 890.0000n 0 890.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 970.0000n {vdd} 970.1000n 0 1030.0000n 0 1030.1000n {vdd} 1090.0000n {vdd} 1090.1000n 0)
-VD4 D4 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 50.0000n {vdd} 50.1000n 0 130.0000n 0 130.1000n {vdd} 150.0000n {vdd} 150.1000n 0 230.0000n 0 230.1000n {vdd} 250.0000n {vdd} 250.1000n 0 270.0000n 0 270.1000n {vdd} 310.0000n {vdd} 310.1000n 0 330.0000n 0 330.1000n {vdd} 370.0000n {vdd} 370.1000n 0 410.0000n 0 410.1000n {vdd} 430.0000n {vdd} 430.1000n 0 490.0000n 0 490.1000n {vdd} 510.0000n {vdd} 510.1000n 0 550.0000n 0 550.1000n {vdd} 590.0000n {vdd} 590.1000n 0 630.0000n 0 630.1000n {vdd} 650.0000n {vdd} 650.1000n 0 750.0000n 0 750.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 890.0000n {vdd} 890.1000n 0 910.0000n 0 910.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 990.0000n {vdd} 990.1000n 0)
-VD5 D5 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 50.0000n {vdd} 50.1000n 0 230.0000n 0 230.1000n {vdd} 290.0000n {vdd} 290.1000n 0 310.0000n 0 310.1000n {vdd} 370.0000n {vdd} 370.1000n 0 410.0000n 0 410.1000n {vdd} 430.0000n {vdd} 430.1000n 0 510.0000n 0 510.1000n {vdd} 550.0000n {vdd} 550.1000n 0 570.0000n 0 570.1000n {vdd} 590.0000n {vdd} 590.1000n 0 630.0000n 0 630.1000n {vdd} 650.0000n {vdd} 650.1000n 0 690.0000n 0 690.1000n {vdd} 710.0000n {vdd} 710.1000n 0 810.0000n 0 810.1000n {vdd} 830.0000n {vdd} 830.1000n 0 850.0000n 0 850.1000n {vdd} 890.0000n {vdd} 890.1000n 0 910.0000n 0 910.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 970.0000n {vdd} 970.1000n 0)
-VD6 D6 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 110.0000n {vdd} 110.1000n 0 130.0000n 0 130.1000n {vdd} 150.0000n {vdd} 150.1000n 0 210.0000n 0 210.1000n {vdd} 270.0000n {vdd} 270.1000n 0 290.0000n 0 290.1000n {vdd} 330.0000n {vdd} 330.1000n 0 350.0000n 0 350.1000n {vdd} 370.0000n {vdd} 370.1000n 0 410.0000n 0 410.1000n {vdd} 430.0000n {vdd} 430.1000n 0 470.0000n 0 470.1000n {vdd} 610.0000n {vdd} 610.1000n 0 670.0000n 0 670.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 990.0000n {vdd} 990.1000n 0)
-VD7 D7 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 90.0000n {vdd} 90.1000n 0 130.0000n 0 130.1000n {vdd} 150.0000n {vdd} 150.1000n 0 250.0000n 0 250.1000n {vdd} 270.0000n {vdd} 270.1000n 0 330.0000n 0 330.1000n {vdd} 370.0000n {vdd} 370.1000n 0 410.0000n 0 410.1000n {vdd} 430.0000n {vdd} 430.1000n 0 530.0000n 0 530.1000n {vdd} 610.0000n {vdd} 610.1000n 0 710.0000n 0 710.1000n {vdd} 730.0000n {vdd} 730.1000n 0 750.0000n 0 750.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 830.0000n {vdd} 830.1000n 0 850.0000n 0 850.1000n {vdd} 870.0000n {vdd} 870.1000n 0 890.0000n 0 890.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 970.0000n {vdd} 970.1000n 0)
-VD8 D8 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 110.0000n {vdd} 110.1000n 0 170.0000n 0 170.1000n {vdd} 190.0000n {vdd} 190.1000n 0 210.0000n 0 210.1000n {vdd} 250.0000n {vdd} 250.1000n 0 270.0000n 0 270.1000n {vdd} 350.0000n {vdd} 350.1000n 0 470.0000n 0 470.1000n {vdd} 530.0000n {vdd} 530.1000n 0 590.0000n 0 590.1000n {vdd} 610.0000n {vdd} 610.1000n 0 630.0000n 0 630.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 990.0000n {vdd} 990.1000n 0)
-VD9 D9 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 110.0000n {vdd} 110.1000n 0 170.0000n 0 170.1000n {vdd} 190.0000n {vdd} 190.1000n 0 250.0000n 0 250.1000n {vdd} 270.0000n {vdd} 270.1000n 0 290.0000n 0 290.1000n {vdd} 330.0000n {vdd} 330.1000n 0 350.0000n 0 350.1000n {vdd} 370.0000n {vdd} 370.1000n 0 490.0000n 0 490.1000n {vdd} 550.0000n {vdd} 550.1000n 0 570.0000n 0 570.1000n {vdd} 610.0000n {vdd} 610.1000n 0 650.0000n 0 650.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 830.0000n {vdd} 830.1000n 0 850.0000n 0 850.1000n {vdd} 870.0000n {vdd} 870.1000n 0 890.0000n 0 890.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 970.0000n {vdd} 970.1000n 0)
-VD10 D10 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 110.0000n {vdd} 110.1000n 0 130.0000n 0 130.1000n {vdd} 150.0000n {vdd} 150.1000n 0 210.0000n 0 210.1000n {vdd} 230.0000n {vdd} 230.1000n 0 270.0000n 0 270.1000n {vdd} 350.0000n {vdd} 350.1000n 0 470.0000n 0 470.1000n {vdd} 530.0000n {vdd} 530.1000n 0 550.0000n 0 550.1000n {vdd} 570.0000n {vdd} 570.1000n 0 590.0000n 0 590.1000n {vdd} 610.0000n {vdd} 610.1000n 0 630.0000n 0 630.1000n {vdd} 650.0000n {vdd} 650.1000n 0 670.0000n 0 670.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 830.0000n {vdd} 830.1000n 0 890.0000n 0 890.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 990.0000n {vdd} 990.1000n 0)
-VD11 D11 0 pwl(0.0000n 0 30.0000n 0 30.1000n {vdd} 110.0000n {vdd} 110.1000n 0 250.0000n 0 250.1000n {vdd} 270.0000n {vdd} 270.1000n 0 290.0000n 0 290.1000n {vdd} 310.0000n {vdd} 310.1000n 0 330.0000n 0 330.1000n {vdd} 350.0000n {vdd} 350.1000n 0 490.0000n 0 490.1000n {vdd} 510.0000n {vdd} 510.1000n 0 530.0000n 0 530.1000n {vdd} 550.0000n {vdd} 550.1000n 0 590.0000n 0 590.1000n {vdd} 610.0000n {vdd} 610.1000n 0 670.0000n 0 670.1000n {vdd} 790.0000n {vdd} 790.1000n 0 810.0000n 0 810.1000n {vdd} 870.0000n {vdd} 870.1000n 0 890.0000n 0 890.1000n {vdd} 930.0000n {vdd} 930.1000n 0 950.0000n 0 950.1000n {vdd} 970.0000n {vdd} 970.1000n 0)
+VCLK CLK 0 pulse(0 {vdd} 21.950n 0.1n 0.1n 9.9n 20n)
+VWE WE 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 358.8000n {vdd} 358.9000n 0 898.8000n 0 898.9000n {vdd} 918.8000n {vdd} 918.9000n 0 978.8000n 0 978.9000n {vdd} 998.8000n {vdd} 998.9000n 0 1038.8000n 0 1038.9000n {vdd} 1058.8000n {vdd} 1058.9000n 0)
+VSE SE 0 pwl(0.0000n 0 358.8000n 0 358.9000n {vdd} 898.8000n {vdd} 898.9000n 0 938.8000n 0 938.9000n {vdd} 978.8000n {vdd} 978.9000n 0 998.8000n 0 998.9000n {vdd} 1038.8000n {vdd} 1038.9000n 0 1058.8000n 0 1058.9000n {vdd})
+VVALID VALID 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 218.8000n {vdd} 218.9000n 0 238.8000n 0 238.9000n {vdd} 318.8000n {vdd} 318.9000n 0 338.8000n 0 338.9000n {vdd} 1038.8000n {vdd} 1038.9000n 0 1058.8000n 0 1058.9000n {vdd})
+VADDR0 ADDR0 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 38.8000n {vdd} 38.9000n 0 58.8000n 0 58.9000n {vdd} 78.8000n {vdd} 78.9000n 0 98.8000n 0 98.9000n {vdd} 118.8000n {vdd} 118.9000n 0 138.8000n 0 138.9000n {vdd} 158.8000n {vdd} 158.9000n 0 178.8000n 0 178.9000n {vdd} 198.8000n {vdd} 198.9000n 0 218.8000n 0 218.9000n {vdd} 238.8000n {vdd} 238.9000n 0 258.8000n 0 258.9000n {vdd} 278.8000n {vdd} 278.9000n 0 298.8000n 0 298.9000n {vdd} 318.8000n {vdd} 318.9000n 0 338.8000n 0 338.9000n {vdd} 358.8000n {vdd} 358.9000n 0 898.8000n 0 898.9000n {vdd} 918.8000n {vdd} 918.9000n 0 978.8000n 0 978.9000n {vdd} 998.8000n {vdd} 998.9000n 0 1038.8000n 0 1038.9000n {vdd} 1058.8000n {vdd} 1058.9000n 0)
+VADDR1 ADDR1 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 38.8000n {vdd} 38.9000n 0 78.8000n 0 78.9000n {vdd} 118.8000n {vdd} 118.9000n 0 158.8000n 0 158.9000n {vdd} 198.8000n {vdd} 198.9000n 0 238.8000n 0 238.9000n {vdd} 278.8000n {vdd} 278.9000n 0 318.8000n 0 318.9000n {vdd} 358.8000n {vdd} 358.9000n 0 898.8000n 0 898.9000n {vdd} 918.8000n {vdd} 918.9000n 0 978.8000n 0 978.9000n {vdd} 998.8000n {vdd} 998.9000n 0 1038.8000n 0 1038.9000n {vdd} 1058.8000n {vdd} 1058.9000n 0)
+VADDR2 ADDR2 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 38.8000n {vdd} 38.9000n 0 118.8000n 0 118.9000n {vdd} 198.8000n {vdd} 198.9000n 0 278.8000n 0 278.9000n {vdd} 358.8000n {vdd} 358.9000n 0 898.8000n 0 898.9000n {vdd} 918.8000n {vdd} 918.9000n 0 978.8000n 0 978.9000n {vdd} 998.8000n {vdd} 998.9000n 0)
+VADDR3 ADDR3 0 pwl(0.0000n 0 198.8000n 0 198.9000n {vdd} 358.8000n {vdd} 358.9000n 0)
+VD0 D0 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 38.8000n {vdd} 38.9000n 0 78.8000n 0 78.9000n {vdd} 158.8000n {vdd} 158.9000n 0 218.8000n 0 218.9000n {vdd} 318.8000n {vdd} 318.9000n 0 358.8000n 0 358.9000n {vdd} 458.8000n {vdd} 458.9000n 0 478.8000n 0 478.9000n {vdd} 558.8000n {vdd} 558.9000n 0 618.8000n 0 618.9000n {vdd} 638.8000n {vdd} 638.9000n 0 658.8000n 0 658.9000n {vdd} 678.8000n {vdd} 678.9000n 0 698.8000n 0 698.9000n {vdd} 718.8000n {vdd} 718.9000n 0 738.8000n 0 738.9000n {vdd} 778.8000n {vdd} 778.9000n 0 798.8000n 0 798.9000n {vdd} 878.8000n {vdd} 878.9000n 0 898.8000n 0 898.9000n {vdd} 918.8000n {vdd} 918.9000n 0 938.8000n 0 938.9000n {vdd} 978.8000n {vdd} 978.9000n 0 1018.8000n 0 1018.9000n {vdd})
+VD1 D1 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 118.8000n {vdd} 118.9000n 0 138.8000n 0 138.9000n {vdd} 178.8000n {vdd} 178.9000n 0 198.8000n 0 198.9000n {vdd} 218.8000n {vdd} 218.9000n 0 238.8000n 0 238.9000n {vdd} 278.8000n {vdd} 278.9000n 0 298.8000n 0 298.9000n {vdd} 318.8000n {vdd} 318.9000n 0 378.8000n 0 378.9000n {vdd} 478.8000n {vdd} 478.9000n 0 498.8000n 0 498.9000n {vdd} 538.8000n {vdd} 538.9000n 0 578.8000n 0 578.9000n {vdd} 598.8000n {vdd} 598.9000n 0 618.8000n 0 618.9000n {vdd} 778.8000n {vdd} 778.9000n 0 798.8000n 0 798.9000n {vdd} 818.8000n {vdd} 818.9000n 0 838.8000n 0 838.9000n {vdd} 858.8000n {vdd} 858.9000n 0 878.8000n 0 878.9000n {vdd} 918.8000n {vdd} 918.9000n 0 938.8000n 0 938.9000n {vdd} 958.8000n {vdd} 958.9000n 0 1018.8000n 0 1018.9000n {vdd})
+VD2 D2 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 178.8000n {vdd} 178.9000n 0 198.8000n 0 198.9000n {vdd} 238.8000n {vdd} 238.9000n 0 258.8000n 0 258.9000n {vdd} 298.8000n {vdd} 298.9000n 0 318.8000n 0 318.9000n {vdd} 358.8000n {vdd} 358.9000n 0 398.8000n 0 398.9000n {vdd} 498.8000n {vdd} 498.9000n 0 538.8000n 0 538.9000n {vdd} 598.8000n {vdd} 598.9000n 0 618.8000n 0 618.9000n {vdd} 698.8000n {vdd} 698.9000n 0 718.8000n 0 718.9000n {vdd} 778.8000n {vdd} 778.9000n 0 798.8000n 0 798.9000n {vdd} 818.8000n {vdd} 818.9000n 0 858.8000n 0 858.9000n {vdd} 918.8000n {vdd} 918.9000n 0 938.8000n 0 938.9000n {vdd} 978.8000n {vdd} 978.9000n 0 1018.8000n 0 1018.9000n {vdd})
+VD3 D3 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 78.8000n {vdd} 78.9000n 0 98.8000n 0 98.9000n {vdd} 138.8000n {vdd} 138.9000n 0 158.8000n 0 158.9000n {vdd} 178.8000n {vdd} 178.9000n 0 278.8000n 0 278.9000n {vdd} 298.8000n {vdd} 298.9000n 0 318.8000n 0 318.9000n {vdd} 358.8000n {vdd} 358.9000n 0 398.8000n 0 398.9000n {vdd} 418.8000n {vdd} 418.9000n 0 438.8000n 0 438.9000n {vdd} 458.8000n {vdd} 458.9000n 0 478.8000n 0 478.9000n {vdd} 498.8000n {vdd} 498.9000n 0 538.8000n 0 538.9000n {vdd} 598.8000n {vdd} 598.9000n 0 638.8000n 0 638.9000n {vdd} 658.8000n {vdd} 658.9000n 0 678.8000n 0 678.9000n {vdd} 778.8000n {vdd} 778.9000n 0 798.8000n 0 798.9000n {vdd} 858.8000n {vdd} 858.9000n 0 878.8000n 0 878.9000n {vdd} 918.8000n {vdd} 918.9000n 0 938.8000n 0 938.9000n {vdd} 958.8000n {vdd} 958.9000n 0 1018.8000n 0 1018.9000n {vdd} 1078.8000n {vdd} 1078.9000n 0)
+VD4 D4 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 38.8000n {vdd} 38.9000n 0 118.8000n 0 118.9000n {vdd} 138.8000n {vdd} 138.9000n 0 218.8000n 0 218.9000n {vdd} 238.8000n {vdd} 238.9000n 0 258.8000n 0 258.9000n {vdd} 298.8000n {vdd} 298.9000n 0 318.8000n 0 318.9000n {vdd} 358.8000n {vdd} 358.9000n 0 398.8000n 0 398.9000n {vdd} 418.8000n {vdd} 418.9000n 0 478.8000n 0 478.9000n {vdd} 498.8000n {vdd} 498.9000n 0 538.8000n 0 538.9000n {vdd} 578.8000n {vdd} 578.9000n 0 618.8000n 0 618.9000n {vdd} 638.8000n {vdd} 638.9000n 0 738.8000n 0 738.9000n {vdd} 778.8000n {vdd} 778.9000n 0 798.8000n 0 798.9000n {vdd} 878.8000n {vdd} 878.9000n 0 898.8000n 0 898.9000n {vdd} 918.8000n {vdd} 918.9000n 0 938.8000n 0 938.9000n {vdd} 978.8000n {vdd} 978.9000n 0)
+VD5 D5 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 38.8000n {vdd} 38.9000n 0 218.8000n 0 218.9000n {vdd} 278.8000n {vdd} 278.9000n 0 298.8000n 0 298.9000n {vdd} 358.8000n {vdd} 358.9000n 0 398.8000n 0 398.9000n {vdd} 418.8000n {vdd} 418.9000n 0 498.8000n 0 498.9000n {vdd} 538.8000n {vdd} 538.9000n 0 558.8000n 0 558.9000n {vdd} 578.8000n {vdd} 578.9000n 0 618.8000n 0 618.9000n {vdd} 638.8000n {vdd} 638.9000n 0 678.8000n 0 678.9000n {vdd} 698.8000n {vdd} 698.9000n 0 798.8000n 0 798.9000n {vdd} 818.8000n {vdd} 818.9000n 0 838.8000n 0 838.9000n {vdd} 878.8000n {vdd} 878.9000n 0 898.8000n 0 898.9000n {vdd} 918.8000n {vdd} 918.9000n 0 938.8000n 0 938.9000n {vdd} 958.8000n {vdd} 958.9000n 0)
+VD6 D6 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 98.8000n {vdd} 98.9000n 0 118.8000n 0 118.9000n {vdd} 138.8000n {vdd} 138.9000n 0 198.8000n 0 198.9000n {vdd} 258.8000n {vdd} 258.9000n 0 278.8000n 0 278.9000n {vdd} 318.8000n {vdd} 318.9000n 0 338.8000n 0 338.9000n {vdd} 358.8000n {vdd} 358.9000n 0 398.8000n 0 398.9000n {vdd} 418.8000n {vdd} 418.9000n 0 458.8000n 0 458.9000n {vdd} 598.8000n {vdd} 598.9000n 0 658.8000n 0 658.9000n {vdd} 778.8000n {vdd} 778.9000n 0 798.8000n 0 798.9000n {vdd} 918.8000n {vdd} 918.9000n 0 938.8000n 0 938.9000n {vdd} 978.8000n {vdd} 978.9000n 0)
+VD7 D7 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 78.8000n {vdd} 78.9000n 0 118.8000n 0 118.9000n {vdd} 138.8000n {vdd} 138.9000n 0 238.8000n 0 238.9000n {vdd} 258.8000n {vdd} 258.9000n 0 318.8000n 0 318.9000n {vdd} 358.8000n {vdd} 358.9000n 0 398.8000n 0 398.9000n {vdd} 418.8000n {vdd} 418.9000n 0 518.8000n 0 518.9000n {vdd} 598.8000n {vdd} 598.9000n 0 698.8000n 0 698.9000n {vdd} 718.8000n {vdd} 718.9000n 0 738.8000n 0 738.9000n {vdd} 778.8000n {vdd} 778.9000n 0 798.8000n 0 798.9000n {vdd} 818.8000n {vdd} 818.9000n 0 838.8000n 0 838.9000n {vdd} 858.8000n {vdd} 858.9000n 0 878.8000n 0 878.9000n {vdd} 918.8000n {vdd} 918.9000n 0 938.8000n 0 938.9000n {vdd} 958.8000n {vdd} 958.9000n 0)
+VD8 D8 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 98.8000n {vdd} 98.9000n 0 158.8000n 0 158.9000n {vdd} 178.8000n {vdd} 178.9000n 0 198.8000n 0 198.9000n {vdd} 238.8000n {vdd} 238.9000n 0 258.8000n 0 258.9000n {vdd} 338.8000n {vdd} 338.9000n 0 458.8000n 0 458.9000n {vdd} 518.8000n {vdd} 518.9000n 0 578.8000n 0 578.9000n {vdd} 598.8000n {vdd} 598.9000n 0 618.8000n 0 618.9000n {vdd} 778.8000n {vdd} 778.9000n 0 798.8000n 0 798.9000n {vdd} 918.8000n {vdd} 918.9000n 0 938.8000n 0 938.9000n {vdd} 978.8000n {vdd} 978.9000n 0)
+VD9 D9 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 98.8000n {vdd} 98.9000n 0 158.8000n 0 158.9000n {vdd} 178.8000n {vdd} 178.9000n 0 238.8000n 0 238.9000n {vdd} 258.8000n {vdd} 258.9000n 0 278.8000n 0 278.9000n {vdd} 318.8000n {vdd} 318.9000n 0 338.8000n 0 338.9000n {vdd} 358.8000n {vdd} 358.9000n 0 478.8000n 0 478.9000n {vdd} 538.8000n {vdd} 538.9000n 0 558.8000n 0 558.9000n {vdd} 598.8000n {vdd} 598.9000n 0 638.8000n 0 638.9000n {vdd} 778.8000n {vdd} 778.9000n 0 798.8000n 0 798.9000n {vdd} 818.8000n {vdd} 818.9000n 0 838.8000n 0 838.9000n {vdd} 858.8000n {vdd} 858.9000n 0 878.8000n 0 878.9000n {vdd} 918.8000n {vdd} 918.9000n 0 938.8000n 0 938.9000n {vdd} 958.8000n {vdd} 958.9000n 0)
+VD10 D10 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 98.8000n {vdd} 98.9000n 0 118.8000n 0 118.9000n {vdd} 138.8000n {vdd} 138.9000n 0 198.8000n 0 198.9000n {vdd} 218.8000n {vdd} 218.9000n 0 258.8000n 0 258.9000n {vdd} 338.8000n {vdd} 338.9000n 0 458.8000n 0 458.9000n {vdd} 518.8000n {vdd} 518.9000n 0 538.8000n 0 538.9000n {vdd} 558.8000n {vdd} 558.9000n 0 578.8000n 0 578.9000n {vdd} 598.8000n {vdd} 598.9000n 0 618.8000n 0 618.9000n {vdd} 638.8000n {vdd} 638.9000n 0 658.8000n 0 658.9000n {vdd} 778.8000n {vdd} 778.9000n 0 798.8000n 0 798.9000n {vdd} 818.8000n {vdd} 818.9000n 0 878.8000n 0 878.9000n {vdd} 918.8000n {vdd} 918.9000n 0 938.8000n 0 938.9000n {vdd} 978.8000n {vdd} 978.9000n 0)
+VD11 D11 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 98.8000n {vdd} 98.9000n 0 238.8000n 0 238.9000n {vdd} 258.8000n {vdd} 258.9000n 0 278.8000n 0 278.9000n {vdd} 298.8000n {vdd} 298.9000n 0 318.8000n 0 318.9000n {vdd} 338.8000n {vdd} 338.9000n 0 478.8000n 0 478.9000n {vdd} 498.8000n {vdd} 498.9000n 0 518.8000n 0 518.9000n {vdd} 538.8000n {vdd} 538.9000n 0 578.8000n 0 578.9000n {vdd} 598.8000n {vdd} 598.9000n 0 658.8000n 0 658.9000n {vdd} 778.8000n {vdd} 778.9000n 0 798.8000n 0 798.9000n {vdd} 858.8000n {vdd} 858.9000n 0 878.8000n 0 878.9000n {vdd} 918.8000n {vdd} 918.9000n 0 938.8000n 0 938.9000n {vdd} 958.8000n {vdd} 958.9000n 0)
 VSLEEP SLEEP 0 pwl(0.0000n {vdd} 2.0000n {vdd} 2.1000n 0)
 VTEST TEST 0 0
 * starting contents (design review D15): each word the complement of its first write, code XOR 1111
@@ -86,30 +86,30 @@ VTEST TEST 0 0
 .ic v(xdut.xcore.xr15b4.q)=0 v(xdut.xcore.xr15b4.qb)=1.0 v(xdut.xcore.xr15b5.q)=0 v(xdut.xcore.xr15b5.qb)=1.0 v(xdut.xcore.xr15b6.q)=0 v(xdut.xcore.xr15b6.qb)=1.0 v(xdut.xcore.xr15b7.q)=0 v(xdut.xcore.xr15b7.qb)=1.0
 .ic v(xdut.xcore.xr15b8.q)=1.0 v(xdut.xcore.xr15b8.qb)=0 v(xdut.xcore.xr15b9.q)=0 v(xdut.xcore.xr15b9.qb)=1.0 v(xdut.xcore.xr15b10.q)=1.0 v(xdut.xcore.xr15b10.qb)=0 v(xdut.xcore.xr15b11.q)=1.0 v(xdut.xcore.xr15b11.qb)=0
 .ic v(xdut.xcore.xr15p0.q)=0 v(xdut.xcore.xr15p0.qb)=1.0 v(xdut.xcore.xr15p1.q)=0 v(xdut.xcore.xr15p1.qb)=1.0 v(xdut.xcore.xr15p2.q)=0 v(xdut.xcore.xr15p2.qb)=1.0 v(xdut.xcore.xr15p3.q)=1.0 v(xdut.xcore.xr15p3.qb)=0
-.ic v(xdut.xhdr.x)=1.0 v(xdut.xhdr.xb)=0 v(xdut.xhdr.hg)=1.0
+.ic v(xdut.xhdr.asleep)=1.0 v(xdut.xhdr.asleepb)=0 v(xdut.xhdr.hg)=1.0 v(SLEEP_PIN)=1.0
 * checker: expected outputs, changing at each cycle's falling CLK edge; chk flags a wrong output
-VXHIT0 x_hit0 0 pwl(0.0000n 0 609.9500n 0 610.0500n {vdd} 629.9500n {vdd} 630.0500n 0 909.9500n 0 910.0500n {vdd} 969.9500n {vdd} 970.0500n 0)
-VXHIT1 x_hit1 0 pwl(0.0000n 0 609.9500n 0 610.0500n {vdd} 629.9500n {vdd} 630.0500n 0 909.9500n 0 910.0500n {vdd} 969.9500n {vdd} 970.0500n 0)
-VXHIT2 x_hit2 0 pwl(0.0000n 0 689.9500n 0 690.0500n {vdd} 709.9500n {vdd} 710.0500n 0)
-VXHIT3 x_hit3 0 pwl(0.0000n 0 469.9500n 0 470.0500n {vdd} 489.9500n {vdd} 490.0500n 0 1049.9500n 0 1050.0500n {vdd} 1089.9500n {vdd} 1090.0500n 0)
-VXHIT4 x_hit4 0 pwl(0.0000n 0 569.9500n 0 570.0500n {vdd} 589.9500n {vdd} 590.0500n 0)
-VXHIT5 x_hit5 0 pwl(0.0000n 0 449.9500n 0 450.0500n {vdd} 469.9500n {vdd} 470.0500n 0 1109.9500n 0 1110.0500n {vdd})
-VXHIT6 x_hit6 0 pwl(0.0000n 0 669.9500n 0 670.0500n {vdd} 689.9500n {vdd} 690.0500n 0)
-VXHIT7 x_hit7 0 pwl(0.0000n 0 629.9500n 0 630.0500n {vdd} 649.9500n {vdd} 650.0500n 0 809.9500n 0 810.0500n {vdd} 829.9500n {vdd} 830.0500n 0 969.9500n 0 970.0500n {vdd} 989.9500n {vdd} 990.0500n 0 1029.9500n 0 1030.0500n {vdd} 1049.9500n {vdd} 1050.0500n 0)
-VXHIT8 x_hit8 0 pwl(0.0000n 0 489.9500n 0 490.0500n {vdd} 509.9500n {vdd} 510.0500n 0)
+VXHIT0 x_hit0 0 pwl(0.0000n 0 591.9500n 0 592.0500n {vdd} 611.9500n {vdd} 612.0500n 0 891.9500n 0 892.0500n {vdd} 951.9500n {vdd} 952.0500n 0)
+VXHIT1 x_hit1 0 pwl(0.0000n 0 591.9500n 0 592.0500n {vdd} 611.9500n {vdd} 612.0500n 0 891.9500n 0 892.0500n {vdd} 951.9500n {vdd} 952.0500n 0)
+VXHIT2 x_hit2 0 pwl(0.0000n 0 671.9500n 0 672.0500n {vdd} 691.9500n {vdd} 692.0500n 0)
+VXHIT3 x_hit3 0 pwl(0.0000n 0 451.9500n 0 452.0500n {vdd} 471.9500n {vdd} 472.0500n 0 1031.9500n 0 1032.0500n {vdd} 1071.9500n {vdd} 1072.0500n 0)
+VXHIT4 x_hit4 0 pwl(0.0000n 0 551.9500n 0 552.0500n {vdd} 571.9500n {vdd} 572.0500n 0)
+VXHIT5 x_hit5 0 pwl(0.0000n 0 431.9500n 0 432.0500n {vdd} 451.9500n {vdd} 452.0500n 0 1091.9500n 0 1092.0500n {vdd})
+VXHIT6 x_hit6 0 pwl(0.0000n 0 651.9500n 0 652.0500n {vdd} 671.9500n {vdd} 672.0500n 0)
+VXHIT7 x_hit7 0 pwl(0.0000n 0 611.9500n 0 612.0500n {vdd} 631.9500n {vdd} 632.0500n 0 791.9500n 0 792.0500n {vdd} 811.9500n {vdd} 812.0500n 0 951.9500n 0 952.0500n {vdd} 971.9500n {vdd} 972.0500n 0 1011.9500n 0 1012.0500n {vdd} 1031.9500n {vdd} 1032.0500n 0)
+VXHIT8 x_hit8 0 pwl(0.0000n 0 471.9500n 0 472.0500n {vdd} 491.9500n {vdd} 492.0500n 0)
 VXHIT9 x_hit9 0 pwl(0.0000n 0)
-VXHIT10 x_hit10 0 pwl(0.0000n 0 549.9500n 0 550.0500n {vdd} 569.9500n {vdd} 570.0500n 0)
-VXHIT11 x_hit11 0 pwl(0.0000n 0 649.9500n 0 650.0500n {vdd} 669.9500n {vdd} 670.0500n 0)
-VXHIT12 x_hit12 0 pwl(0.0000n 0 509.9500n 0 510.0500n {vdd} 529.9500n {vdd} 530.0500n 0)
-VXHIT13 x_hit13 0 pwl(0.0000n 0 529.9500n 0 530.0500n {vdd} 549.9500n {vdd} 550.0500n 0)
+VXHIT10 x_hit10 0 pwl(0.0000n 0 531.9500n 0 532.0500n {vdd} 551.9500n {vdd} 552.0500n 0)
+VXHIT11 x_hit11 0 pwl(0.0000n 0 631.9500n 0 632.0500n {vdd} 651.9500n {vdd} 652.0500n 0)
+VXHIT12 x_hit12 0 pwl(0.0000n 0 491.9500n 0 492.0500n {vdd} 511.9500n {vdd} 512.0500n 0)
+VXHIT13 x_hit13 0 pwl(0.0000n 0 511.9500n 0 512.0500n {vdd} 531.9500n {vdd} 532.0500n 0)
 VXHIT14 x_hit14 0 pwl(0.0000n 0)
-VXHIT15 x_hit15 0 pwl(0.0000n 0 589.9500n 0 590.0500n {vdd} 609.9500n {vdd} 610.0500n 0)
-VXHITANY x_hitany 0 pwl(0.0000n 0 449.9500n 0 450.0500n {vdd} 709.9500n {vdd} 710.0500n 0 809.9500n 0 810.0500n {vdd} 829.9500n {vdd} 830.0500n 0 909.9500n 0 910.0500n {vdd} 989.9500n {vdd} 990.0500n 0 1029.9500n 0 1030.0500n {vdd} 1089.9500n {vdd} 1090.0500n 0 1109.9500n 0 1110.0500n {vdd})
-VXHITADDR0 x_hitaddr0 0 pwl(0.0000n 0 449.9500n 0 450.0500n {vdd} 489.9500n {vdd} 490.0500n 0 529.9500n 0 530.0500n {vdd} 549.9500n {vdd} 550.0500n 0 589.9500n 0 590.0500n {vdd} 609.9500n {vdd} 610.0500n 0 629.9500n 0 630.0500n {vdd} 669.9500n {vdd} 670.0500n 0 809.9500n 0 810.0500n {vdd} 829.9500n {vdd} 830.0500n 0 969.9500n 0 970.0500n {vdd} 989.9500n {vdd} 990.0500n 0 1029.9500n 0 1030.0500n {vdd} 1089.9500n {vdd} 1090.0500n 0 1109.9500n 0 1110.0500n {vdd})
-VXHITADDR1 x_hitaddr1 0 pwl(0.0000n 0 469.9500n 0 470.0500n {vdd} 489.9500n {vdd} 490.0500n 0 549.9500n 0 550.0500n {vdd} 569.9500n {vdd} 570.0500n 0 589.9500n 0 590.0500n {vdd} 609.9500n {vdd} 610.0500n 0 629.9500n 0 630.0500n {vdd} 709.9500n {vdd} 710.0500n 0 809.9500n 0 810.0500n {vdd} 829.9500n {vdd} 830.0500n 0 969.9500n 0 970.0500n {vdd} 989.9500n {vdd} 990.0500n 0 1029.9500n 0 1030.0500n {vdd} 1089.9500n {vdd} 1090.0500n 0)
-VXHITADDR2 x_hitaddr2 0 pwl(0.0000n 0 449.9500n 0 450.0500n {vdd} 469.9500n {vdd} 470.0500n 0 509.9500n 0 510.0500n {vdd} 549.9500n {vdd} 550.0500n 0 569.9500n 0 570.0500n {vdd} 609.9500n {vdd} 610.0500n 0 629.9500n 0 630.0500n {vdd} 649.9500n {vdd} 650.0500n 0 669.9500n 0 670.0500n {vdd} 689.9500n {vdd} 690.0500n 0 809.9500n 0 810.0500n {vdd} 829.9500n {vdd} 830.0500n 0 969.9500n 0 970.0500n {vdd} 989.9500n {vdd} 990.0500n 0 1029.9500n 0 1030.0500n {vdd} 1049.9500n {vdd} 1050.0500n 0 1109.9500n 0 1110.0500n {vdd})
-VXHITADDR3 x_hitaddr3 0 pwl(0.0000n 0 489.9500n 0 490.0500n {vdd} 569.9500n {vdd} 570.0500n 0 589.9500n 0 590.0500n {vdd} 609.9500n {vdd} 610.0500n 0 649.9500n 0 650.0500n {vdd} 669.9500n {vdd} 670.0500n 0)
-BCHK chk 0 V = pow(abs(cos(3.14159265*(time-58.0000n)/20.0n)),200) * (
+VXHIT15 x_hit15 0 pwl(0.0000n 0 571.9500n 0 572.0500n {vdd} 591.9500n {vdd} 592.0500n 0)
+VXHITANY x_hitany 0 pwl(0.0000n 0 431.9500n 0 432.0500n {vdd} 691.9500n {vdd} 692.0500n 0 791.9500n 0 792.0500n {vdd} 811.9500n {vdd} 812.0500n 0 891.9500n 0 892.0500n {vdd} 971.9500n {vdd} 972.0500n 0 1011.9500n 0 1012.0500n {vdd} 1071.9500n {vdd} 1072.0500n 0 1091.9500n 0 1092.0500n {vdd})
+VXHITADDR0 x_hitaddr0 0 pwl(0.0000n 0 431.9500n 0 432.0500n {vdd} 471.9500n {vdd} 472.0500n 0 511.9500n 0 512.0500n {vdd} 531.9500n {vdd} 532.0500n 0 571.9500n 0 572.0500n {vdd} 591.9500n {vdd} 592.0500n 0 611.9500n 0 612.0500n {vdd} 651.9500n {vdd} 652.0500n 0 791.9500n 0 792.0500n {vdd} 811.9500n {vdd} 812.0500n 0 951.9500n 0 952.0500n {vdd} 971.9500n {vdd} 972.0500n 0 1011.9500n 0 1012.0500n {vdd} 1071.9500n {vdd} 1072.0500n 0 1091.9500n 0 1092.0500n {vdd})
+VXHITADDR1 x_hitaddr1 0 pwl(0.0000n 0 451.9500n 0 452.0500n {vdd} 471.9500n {vdd} 472.0500n 0 531.9500n 0 532.0500n {vdd} 551.9500n {vdd} 552.0500n 0 571.9500n 0 572.0500n {vdd} 591.9500n {vdd} 592.0500n 0 611.9500n 0 612.0500n {vdd} 691.9500n {vdd} 692.0500n 0 791.9500n 0 792.0500n {vdd} 811.9500n {vdd} 812.0500n 0 951.9500n 0 952.0500n {vdd} 971.9500n {vdd} 972.0500n 0 1011.9500n 0 1012.0500n {vdd} 1071.9500n {vdd} 1072.0500n 0)
+VXHITADDR2 x_hitaddr2 0 pwl(0.0000n 0 431.9500n 0 432.0500n {vdd} 451.9500n {vdd} 452.0500n 0 491.9500n 0 492.0500n {vdd} 531.9500n {vdd} 532.0500n 0 551.9500n 0 552.0500n {vdd} 591.9500n {vdd} 592.0500n 0 611.9500n 0 612.0500n {vdd} 631.9500n {vdd} 632.0500n 0 651.9500n 0 652.0500n {vdd} 671.9500n {vdd} 672.0500n 0 791.9500n 0 792.0500n {vdd} 811.9500n {vdd} 812.0500n 0 951.9500n 0 952.0500n {vdd} 971.9500n {vdd} 972.0500n 0 1011.9500n 0 1012.0500n {vdd} 1031.9500n {vdd} 1032.0500n 0 1091.9500n 0 1092.0500n {vdd})
+VXHITADDR3 x_hitaddr3 0 pwl(0.0000n 0 471.9500n 0 472.0500n {vdd} 551.9500n {vdd} 552.0500n 0 571.9500n 0 572.0500n {vdd} 591.9500n {vdd} 592.0500n 0 631.9500n 0 632.0500n {vdd} 651.9500n {vdd} 652.0500n 0)
+BCHK chk 0 V = pow(abs(cos(3.14159265*(time-40.0000n)/20.0n)),200) * (
 + (v(HIT0)-v(x_hit0))*(v(HIT0)-v(x_hit0)) + (v(HIT1)-v(x_hit1))*(v(HIT1)-v(x_hit1)) + (v(HIT2)-v(x_hit2))*(v(HIT2)-v(x_hit2)) + (v(HIT3)-v(x_hit3))*(v(HIT3)-v(x_hit3))
 + + (v(HIT4)-v(x_hit4))*(v(HIT4)-v(x_hit4)) + (v(HIT5)-v(x_hit5))*(v(HIT5)-v(x_hit5)) + (v(HIT6)-v(x_hit6))*(v(HIT6)-v(x_hit6)) + (v(HIT7)-v(x_hit7))*(v(HIT7)-v(x_hit7))
 + + (v(HIT8)-v(x_hit8))*(v(HIT8)-v(x_hit8)) + (v(HIT9)-v(x_hit9))*(v(HIT9)-v(x_hit9)) + (v(HIT10)-v(x_hit10))*(v(HIT10)-v(x_hit10)) + (v(HIT11)-v(x_hit11))*(v(HIT11)-v(x_hit11))

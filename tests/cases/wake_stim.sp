@@ -1,23 +1,23 @@
 * wake: SLEEP falls at 60 ns, edges from 80 ns: written by scripts/gen_cases.py (generated; do not edit, run make cases)
 VCLK CLK 0 pulse(0 {vdd} 79.950n 0.1n 0.1n 9.9n 20n)
 VWE WE 0 pwl(0.0000n 0)
-VSE SE 0 pwl(0.0000n 0 70.0000n 0 70.1000n {vdd})
-VVALID VALID 0 pwl(0.0000n 0 70.0000n 0 70.1000n {vdd})
+VSE SE 0 pwl(0.0000n 0 76.8000n 0 76.9000n {vdd})
+VVALID VALID 0 pwl(0.0000n 0 76.8000n 0 76.9000n {vdd})
 VADDR0 ADDR0 0 pwl(0.0000n 0)
 VADDR1 ADDR1 0 pwl(0.0000n 0)
 VADDR2 ADDR2 0 pwl(0.0000n 0)
 VADDR3 ADDR3 0 pwl(0.0000n 0)
-VD0 D0 0 pwl(0.0000n 0 70.0000n 0 70.1000n {vdd})
+VD0 D0 0 pwl(0.0000n 0 76.8000n 0 76.9000n {vdd})
 VD1 D1 0 pwl(0.0000n 0)
 VD2 D2 0 pwl(0.0000n 0)
 VD3 D3 0 pwl(0.0000n 0)
-VD4 D4 0 pwl(0.0000n 0 70.0000n 0 70.1000n {vdd})
-VD5 D5 0 pwl(0.0000n 0 70.0000n 0 70.1000n {vdd})
+VD4 D4 0 pwl(0.0000n 0 76.8000n 0 76.9000n {vdd})
+VD5 D5 0 pwl(0.0000n 0 76.8000n 0 76.9000n {vdd})
 VD6 D6 0 pwl(0.0000n 0)
-VD7 D7 0 pwl(0.0000n 0 70.0000n 0 70.1000n {vdd})
+VD7 D7 0 pwl(0.0000n 0 76.8000n 0 76.9000n {vdd})
 VD8 D8 0 pwl(0.0000n 0)
-VD9 D9 0 pwl(0.0000n 0 70.0000n 0 70.1000n {vdd})
-VD10 D10 0 pwl(0.0000n 0 70.0000n 0 70.1000n {vdd})
+VD9 D9 0 pwl(0.0000n 0 76.8000n 0 76.9000n {vdd})
+VD10 D10 0 pwl(0.0000n 0 76.8000n 0 76.9000n {vdd})
 VD11 D11 0 pwl(0.0000n 0)
 VSLEEP SLEEP 0 pwl(0.0000n {vdd} 60.0000n {vdd} 60.1000n 0)
 VTEST TEST 0 0
@@ -85,4 +85,4 @@ VTEST TEST 0 0
 .ic v(xdut.xcore.xr15b4.q)=0 v(xdut.xcore.xr15b4.qb)=1.0 v(xdut.xcore.xr15b5.q)=0 v(xdut.xcore.xr15b5.qb)=1.0 v(xdut.xcore.xr15b6.q)=0 v(xdut.xcore.xr15b6.qb)=1.0 v(xdut.xcore.xr15b7.q)=0 v(xdut.xcore.xr15b7.qb)=1.0
 .ic v(xdut.xcore.xr15b8.q)=0 v(xdut.xcore.xr15b8.qb)=1.0 v(xdut.xcore.xr15b9.q)=0 v(xdut.xcore.xr15b9.qb)=1.0 v(xdut.xcore.xr15b10.q)=1.0 v(xdut.xcore.xr15b10.qb)=0 v(xdut.xcore.xr15b11.q)=1.0 v(xdut.xcore.xr15b11.qb)=0
 .ic v(xdut.xcore.xr15p0.q)=0 v(xdut.xcore.xr15p0.qb)=1.0 v(xdut.xcore.xr15p1.q)=1.0 v(xdut.xcore.xr15p1.qb)=0 v(xdut.xcore.xr15p2.q)=0 v(xdut.xcore.xr15p2.qb)=1.0 v(xdut.xcore.xr15p3.q)=0 v(xdut.xcore.xr15p3.qb)=1.0
-.ic v(xdut.xhdr.x)=1.0 v(xdut.xhdr.xb)=0 v(xdut.xhdr.hg)=1.0
+.ic v(xdut.xhdr.asleep)=1.0 v(xdut.xhdr.asleepb)=0 v(xdut.xhdr.hg)=1.0 v(SLEEP_PIN)=1.0

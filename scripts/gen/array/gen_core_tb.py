@@ -27,7 +27,7 @@ VH, VL = "{vdd}", "0"
 BL = [Wave(VH) for _ in range(12)]; K = [Wave(VH) for _ in range(12)]
 BLP = [Wave(VL) for _ in range(4)]; BLPB = [Wave(VL) for _ in range(4)]
 PSL = [Wave(VL) for _ in range(4)]; PSLB = [Wave(VL) for _ in range(4)]
-WL = [Wave(VL) for _ in range(16)]; WS = [Wave(VH) for _ in range(16)]
+WL = [Wave(VL) for _ in range(16)]; WS = [Wave(VH) for _ in range(16)]; WG = [Wave(VL) for _ in range(16)]
 PREB, SRCH, SLP, VDDP = Wave(VL), Wave("0"), Wave("0"), Wave(VH)
 REFW = Wave("{vdd/2}")
 t = 2.0
@@ -36,8 +36,8 @@ tw = t
 c = pc(WDATA)
 for j in range(4):
     BLP[j].go(tw, VH if (c >> j) & 1 else VL); BLPB[j].go(tw, VL if (c >> j) & 1 else VH)
-WS[WROW].go(tw + 0.1, VL)          # WS low first (needed at the cold corners, notes/kompa_cell7_set.md)
-WL[WROW].go(tw + 0.6, VH); WS[WROW].go(tw + 3.6, VH)
+WS[WROW].go(tw + 0.1, VL); WG[WROW].go(tw + 0.1, VH)   # WS low and WG high first (notes/kompa_cell7_set.md)
+WL[WROW].go(tw + 0.6, VH); WS[WROW].go(tw + 3.6, VH); WG[WROW].go(tw + 3.6, VL)
 for b in range(12):
     if not (WDATA >> b) & 1: BL[b].go(tw + 4.0, VL)
 WL[WROW].go(tw + 6.0, VL)
@@ -72,7 +72,7 @@ t_end = t_sleep + 6.0
 L = []; a = L.append
 a("* kompa_core_tb -- the whole kompa_core (16 word rows + replica row, wire loads) with ideal drivers")
 a("* Contents: set by .ic (a fixed-seed pattern with two empty words, a duplicate word, same-count")
-a(f"* neighbours), then one write (0x{WDATA:03X} over row {WROW}: WS low, WL up\n* 0.5 ns later with BL high, WS up 3 ns later, BL data 2 ns), then four")
+a(f"* neighbours), then one write (0x{WDATA:03X} over row {WROW}: WS low and WG high, WL up\n* 0.5 ns later with BL high, WS and WG back 3 ns later, BL data 2 ns), then four")
 a("* searches (two hits at once, the written row, the D6 same-count neighbour, the all-zero key next to an")
 a("* empty word). FEN and SAE are ideal as in kompa_row_tb: FEN when RPML < 0.3*vdd, SAE when")
 a("* RDML < REF - 0.25 V, each about 60 ps later. Prints the flags' errors, the line capacitances as")
@@ -96,7 +96,7 @@ a("VREF REF 0 PWL(" + REFW.pwl() + ")")
 a("")
 ports = ([f"BL{b}" for b in range(12)] + [f"BLP{j}" for j in range(4)] + [f"BLPB{j}" for j in range(4)]
          + [f"K{b}" for b in range(12)] + [f"PSL{j}" for j in range(4)] + [f"PSLB{j}" for j in range(4)]
-         + [f"WL{w}" for w in range(16)] + [f"WS{w}" for w in range(16)]
+         + [f"WL{w}" for w in range(16)] + [f"WS{w}" for w in range(16)] + [f"WG{w}" for w in range(16)]
          + ["PREB", "FEN", "SAE", "REF", "SLP"] + [f"HITN{w}" for w in range(16)] + [f"MISSN{w}" for w in range(16)]
          + ["RPML", "RDML", "VDDA", "VDDP", "0"])
 line = "XC"
@@ -130,6 +130,7 @@ for j in range(4):
 for w in range(16):
     a(f"VWL{w} WL{w} 0 PWL(" + WL[w].pwl() + ")")
     a(f"VWS{w} WS{w} 0 PWL(" + WS[w].pwl() + ")")
+    a(f"VWG{w} WG{w} 0 PWL(" + WG[w].pwl() + ")")
 a("VPREB PREB 0 PWL(" + PREB.pwl() + ")")
 a("VSLP SLP 0 PWL(" + SLP.pwl() + ")")
 a("VSRCH SRCH 0 PWL(" + SRCH.pwl() + ")")

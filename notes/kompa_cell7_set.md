@@ -44,3 +44,45 @@ longer WS pulse cures that. Still open (search_corners at ss_cold, signoff/pendi
 that moves one of those two floors at ss_cold (a QB pull-down that does not pass through a PMOS, or a
 cell whose 1 is written from the QB side), a change to the cell that its row bench must show at every
 corner first.
+
+## Fix: the Q-side pull-down takes its source from WG (design review D16)
+
+Cause: with WS alone the set phase relies on a ratio. The QB-side PMOS takes QB only to about |Vtp| above
+its gate, which at ss_cold leaves the Q-side pull-down on, and the access lifts Q only to about 0.42 V
+against it, so the cell stalls statically.
+
+Fix: XMNQ's source is a row line WG, at VSS except in the set phase, when it is raised to VDD while WS is
+dropped to 0 V. Q then has pull-ups only (XMA from BL, XMPQ, and XMNQ itself, now conducting from WG) and
+QB has pull-downs only (XMNB, XMPB into WS), so the cell sets however slowly the devices conduct. The port
+list of kompa_cell7 and kompa_cell7r is now `BL WL WS WG K NT NB VDD VSS`. In kompa_cell7r WG is at VSS
+in the core and XMNQ's gate stays tied to VDD, so its latch still sits at Q=0. No size changed.
+
+The sizes stay as before. The access (0.5 um) is three times the Q-side pull-down and beats the weak
+Q-side PMOS (0.15/0.5 um) when BL writes a 0 after WS and WG are back. Minimum-length NMOS is the
+low-leakage choice in this kit. The QB-side PMOS is at minimum length for a fast set, and the 0.4 um links
+set the 12-link chain's discharge time.
+
+The write order you must keep (one delay element D, 0.7 ns the shortest): WG up and WS down at t0, WL up
+at t0 + D with every BL high, WS and WG back at t0 + 3D, BL to the data at t0 + 4D, WL down at t0 + 7D. At
+tt and at the slow and cold corners the cell does not finish the set through WG and WS alone (at tt a
+one-cell deck sits at Q 0.45 V, QB 0.73 V just before WL rises), and the access completes it within
+0.34 ns of WL rising. At ff_hot and fs_hot it sets before WL rises.
+
+The run that shows it: `scripts/runblock benches/blocks/kompa_row_tb.sp CORNER`, the row bench rewritten
+for these times (one word row and the replica row with ideal drivers, nine writes with every data and
+code bit written both ways, nine searches, sleep). Set time is WS falling to QB below VDD/2 in the write
+of 0xFFF over 0x000, zero time BL going low to Q below VDD/2 in the write of 0x000 over 0xFFF, worst
+bit each. Run seconds are wall time with two or three runs at once on the shared machine.
+
+| corner | vdd (V) | write_errors | search_errors | set time (ps) | zero time (ps) | cell leakage in sleep (nA) | run (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.20 | 0 | 0 | 715 | 25.3 | 0.019 | 18.8 |
+| ss_cold | 1.08 | 0 | 0 | 1041 | 36.1 | 0.0017 | 21.0 |
+| ff_hot | 1.32 | 0 | 0 | 113 | 18.0 | 1.40 | 25.0 |
+| sf_cold | 1.08 | 0 | 0 | 1018 | 35.2 | 0.0040 | 19.7 |
+| fs_hot | 1.32 | 0 | 0 | 159 | 18.3 | 0.42 | 24.3 |
+| ss_hot (slow, 1.08 V, 85 C) | 1.08 | 0 | 0 | 796 | 33.3 | 0.014 | 23.2 |
+
+Cell leakage is the current from VDD and WS over the 32 cells of both rows, so it includes the WS path
+that the earlier bench left out. Still to show: the macro at ss_cold (search_corners), once the core
+wires WG and the drivers raise it beside WS.
