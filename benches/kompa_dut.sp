@@ -57,11 +57,9 @@ CLTFAIL0 TFAIL0 0 10f
 CLTFAIL1 TFAIL1 0 10f
 CLTFAIL2 TFAIL2 0 10f
 CLTFAIL3 TFAIL3 0 10f
-* Simulator accuracy (notes/timestep_too_small.md, notes/sim_speed.md): Gear integration, reltol 1e-3, and
-* ngspice's own truncation-error and charge tolerances (trtol 7, chgtol 1e-14); abstol 100 pA; 100 pS from every
-* node to ground (rshunt: at most 2.2 uA over the macro's 16,600 nodes at 1.32 V, against about 150 uA of mean
-* active current); KLU. Each bench's tran line names its largest step. With these settings the search pattern
-* at tt ran to its end with every flag right; chgtol 1e-15 with trtol 20 (100 and 250 ps steps) and trap with
-* trtol 7 stopped with 'timestep too small' after a search edge, and trap with trtol 20 read a false flag after
-* the wake (notes/timestep_too_small.md, item 11).
-.options method=gear reltol=1e-3 abstol=1e-10 klu rshunt=1e10
+* Simulator accuracy (notes/timestep_too_small.md, notes/sim_speed.md): Gear integration, reltol 1e-3,
+* trtol 20 with ngspice's own chgtol 1e-14, abstol 100 pA, 100 pS from every node to ground (rshunt: at most
+* 2.2 uA over the macro's nodes at 1.32 V, against about 150 uA of mean active current), KLU. Each bench's
+* tran line names its largest step. trtol 20 takes about 30% fewer Newton iterations than ngspice's own 7;
+* the whole search pattern read the same flags with it at all five corners (README, run S3).
+.options method=gear reltol=1e-3 trtol=20 abstol=1e-10 klu rshunt=1e10

@@ -11,9 +11,10 @@ def pwl(steps, tr=0.05):
     return "PWL(" + " ".join(pts) + ")"
 
 def write(path, title, header_comment, includes, inputs, dut, loads, checks, groups, tstop, prefix,
-          tstep='10p', tmax='40p', window=4.0, extra_save=(), buschecks=()):
+          tstep='10p', tmax='40p', window=4.0, extra_save=(), buschecks=(), highspans=()):
     """inputs: {node: steps}; loads: [(node, cap)]; checks: [(t_ns, node, bit)];
-    groups: [(name, t_edge_ns, [(node, final_bit)], limit_ns_at_this_corner)]"""
+    groups: [(name, t_edge_ns, [(node, final_bit)], limit_ns_at_this_corner)];
+    highspans: [(t_from_ns, t_to_ns, node)] through which node must stay above 90% of the supply (no dip)"""
     o = []
     a = o.append
     a(f"* {title}")
@@ -35,7 +36,7 @@ def write(path, title, header_comment, includes, inputs, dut, loads, checks, gro
     for i, (n, c) in enumerate(loads):
         a(f"CL_{n} {n} 0 {c}")
     busnodes = [f"{pre}{b}" for (pre, wd, _) in buschecks for b in range(wd)]
-    nodes = sorted(set(busnodes) | set([c[1] for c in checks] + [x[0] for g in groups for e in g[1] for x in e[1]]) | set(extra_save))
+    nodes = sorted(set(busnodes) | set([c[1] for c in checks] + [x[0] for g in groups for e in g[1] for x in e[1]] + [h[2] for h in highspans]) | set(extra_save))
     a("")
     a(".control")
     a("set num_threads=1")
@@ -64,6 +65,10 @@ def write(path, title, header_comment, includes, inputs, dut, loads, checks, gro
           f"    if (e = 1 & v < vhi) | (e = 0 & v > vlo)\n      let errors = errors + 1\n"
           f"      echo \"level error: {pre}$&b at $&tj reads $&v, expected $&e\"\n    end\n"
           f"    let b = b + 1\n  end\n  let j = j + 1\nend")
+    for (t0, t1, n) in highspans:
+        a(f"meas tran v min v({n}) from={fmtn(t0)} to={fmtn(t1)}")
+        a(f"if v < vhi\n  let errors = errors + 1\n  echo \"dip: {n} falls to $&v between {fmtn(t0)} and {fmtn(t1)}\"\nend")
+        a("let v = -1")
     a("let ok = 1")
     for (name, edges, lim) in groups:
         a(f"* {name}: from the 50% point of the edge to each switching line at 90% of its swing; worst")

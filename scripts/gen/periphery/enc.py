@@ -18,8 +18,12 @@ a("""* kompa_encoder: match flags and priority encoder, on the gated periphery s
 *   octs   o (quads c<d): N8 = NOR(A4c, A4d);  b0 = o21ai(A4c, b0B_d, b0B_c);  b1 likewise;
 *                         b2 = nor2b(A=A4c, B_N=A4d)
 *   top    (octs 0<1):    HA0..2 = a21o(N8_0, b_o1, b_o0);  HA3 = nor2b(A=N8_1, B_N=N8_0);
-*                         HANY = NAND(N8_0, N8_1)
-* Outputs HA (a21o_1 and nor2b_1 output stages) and HANY (nand2_1) drive 10 fF; no further buffering.
+* HANY is an SR latch of its own, like a flag: set while any HITN is low, reset only while every MISSN is
+* low, so between two searches that hit different words it stays high with no dip (a wake-up interrupt
+* must not see a false edge); the old flag clearing and the new one setting never pass through "none".
+*   HITANYN = AND(HITN0..15) (nand4 x4, nor4)   MISSALLN = OR(MISSN0..15) (nor4 x4, nand4)
+*   HANY = not((HITANYN and XANY) or RSTBB)  a21oi_1     XANY = not(HANY and MISSALLN)  nand2_1
+* Outputs HA (a21o_1 and nor2b_1 output stages) and HANY (a21oi_1) drive 10 fF; no further buffering.
 * Requires the kit's sg13g2_stdcell.spice (included by the deck).""")
 a(f".subckt kompa_encoder {ports}")
 a("* RSTBB: drives 16 a21oi B1 inputs (about 30 um of gate): kit inv_2")
@@ -49,6 +53,15 @@ a("* top: outputs")
 for k in range(3):
     a(f"XHA{k} HA{k} n8_0 o{k}_1 o{k}_0 VDDP VSS sg13g2_a21o_1")
 a("XHA3 HA3 n8_1 n8_0 VDDP VSS sg13g2_nor2b_1")
-a("XHANY HANY n8_0 n8_1 VDDP VSS sg13g2_nand2_1")
+a("* any-hit latch")
+for g in range(4):
+    hitn = " ".join(f"HITN{4*g+i}" for i in range(4))
+    missn = " ".join(f"MISSN{4*g+i}" for i in range(4))
+    a(f"XHG{g} hg{g} {hitn} VDDP VSS sg13g2_nand4_1")
+    a(f"XMG{g} mg{g} {missn} VDDP VSS sg13g2_nor4_1")
+a("XHAN hitanyn hg0 hg1 hg2 hg3 VDDP VSS sg13g2_nor4_1")
+a("XMAN missalln mg0 mg1 mg2 mg3 VDDP VSS sg13g2_nand4_1")
+a("XHANY HANY hitanyn xany rstbb VDDP VSS sg13g2_a21oi_1")
+a("XXANY xany HANY missalln VDDP VSS sg13g2_nand2_1")
 a(".ends kompa_encoder")
 open(ROOT + '/spice/kompa_encoder.sp', 'w').write('\n'.join(L) + '\n')
