@@ -1,11 +1,13 @@
 * kompa_dut: the macro as every KOMPA-MATCH bench instantiates it: kompa_top and the levels above the leaf
 * blocks, fed from {vdd}, every input through a kit buffer, each output loaded by 10 fF. Included by the
-* bench decks; their sources drive the buffers' inputs (CLK, WE, ...), the macro's pins are NAME_PIN.
+* bench decks; their sources drive the buffers' inputs (CLK, WE, ...), the macro's pins are NAME_PIN. The
+* buffers and the always-on domain start from the .ic lines that scripts/kompa_cases.py writes with the
+* array's contents.
 .include ../spice/kompa_top.sp
 .include ../spice/kompa_core.sp
 .include ../spice/kompa_popcount.sp
 VDD VDD 0 {vdd}
-* inputs through kit buffers on the bench's supply: a real source impedance and real edges at the pins
+* inputs through kit buffers: a real source impedance and real edges at the pins
 XBCLK CLK_PIN CLK VDD 0 sg13g2_buf_2
 XBWE WE_PIN WE VDD 0 sg13g2_buf_1
 XBSE SE_PIN SE VDD 0 sg13g2_buf_1

@@ -1,8 +1,8 @@
 KOMPA-MATCH design review table
 ===============================
 
-The findings D1 to D15 of the plan's design review (the shared design review of the plan, all three
-rounds), each with what answers it in the project, the run that shows it and that run's result. A run is
+The findings D1 to D23 of the design review (the plan's three rounds, the review of the first macro
+that landed and the review of the changed plan), each with what answers it in the project, the run that shows it and that run's result. A run is
 named by its command and corner; every figure is from the schematic netlist (no block is drawn yet).
 Findings whose bench comes with the first milestone's second part (the issue "A bench for every
 transistor row, and the sleep and wake races") say so; they stay on signoff/pending until then.
@@ -30,12 +30,12 @@ transistor row, and the sleep and wake races") say so; they stay on signoff/pend
      - see the README (search_typical and the fault); the first search after wake comes with the wake
        bench (next part)
    * - D3 writing a 1 through the single NMOS access fails cold
-     - kompa_cell7's write: WS drops with WL up and every BL high (the row sets to all ones through its
-       PMOS), WS returns, BL writes the zeros through the NMOS; notes/kompa_cell7_set.md
+     - kompa_cell7's write: WS drops and WG rises, then WL comes up with every BL high (the row sets to
+       all ones through its PMOS and the access, with no pull-down left on Q), WS and WG return, BL
+       writes the zeros through the NMOS (D16); notes/kompa_cell7_set.md
      - the search pattern writes 0xFFF over 0x000 and back at word 7 (cycles 0, 8, 44, 48) and every
        word over its complement (D15); at tt in search_typical
-     - see the README at tt; the write at sf_cold and fs_hot is the search bench at those corners
-       (search_corners, pending)
+     - see the README: the search bench at every corner (search_corners)
    * - D4 sense latch and flag latch changing hands on one edge
      - a StrongARM latch that resets (both outputs high) while SAE is low; flags are SR latches set by HITN
        and reset by MISSN that hold while both are high (kompa_encoder); PRE returns only after SAE has
@@ -49,7 +49,8 @@ transistor row, and the sleep and wake races") say so; they stay on signoff/pend
      - sleep bench at ff_hot and wake bench supply current: next part
      - not run in this part
    * - D6 match-line droop when precharge ends before the keys settle
-     - PRE ends only after a replica K line has fallen (kompa_timing); a weak DML keeper in kompa_sense
+     - PRE ends only after a replica K line has fallen, driven by the K driver's own gates and loaded by
+       16 link gates and the wire like a real K line (kompa_timing); a weak DML keeper in kompa_sense
        (notes/kompa_sense_dml_droop.md)
      - margin bench (row 1 stores 0x001 under key 0x002, the break next to the foot): next part
      - not run in this part
@@ -68,26 +69,31 @@ transistor row, and the sleep and wake races") say so; they stay on signoff/pend
      - none
      - not built yet (pending)
    * - D10 SLEEP raised in the cycle after the last write (second review, case 1)
-     - rule in kompa_header's and kompa_timing's descriptions: a write in progress finishes before the
-       header, clamps and reset act on SLEEP. As built now the header delays the entry into sleep by a
-       fixed time (about 20 ns) and the write is self-timed; the plan's BUSY-gated sleep latch is not
-       built yet (pending key header_busy_ready)
-     - sleep bench with SLEEP raised just after the edge that samples the last write (own row
-       sleep_last_write): next part
-     - not run in this part
+     - kompa_header's sleep latch takes SLEEP's rise about 1.5 ns late and only while kompa_timing's BUSY
+       is low, and BUSY holds from a write's start until its WL has fallen (WEND); SLEEPB refuses
+       commands at later edges (D17)
+     - `scripts/runblock benches/blocks/kompa_header_tb.sp C` for ss_cold, tt and ff_hot: SLEEP rising
+       while BUSY is high is held until BUSY falls; kompa_timing_tb: BUSY falls after WEND with CLK held
+     - BLOCK PASS at each (notes/kompa_header.md, notes/ref_caps.md); the sleep bench with SLEEP just after
+       the last write's edge comes with the next part (pending D10)
    * - D11 the wake bench could start from a VDDP still charged (second review, case 2)
      - rule in the wake and sleep benches' descriptions: a bench switch empties VDDP and the periphery to
        0 V, opened before SLEEP falls; the header is sized for VDDP from 0 V
      - wake bench at every corner, printing vddp_start_mv (own row wake_start): next part
      - not run in this part
    * - D12 SLEEP rising at the sampling edge still split a write
-     - the plan's delayed SLEEP into a BUSY-gated latch: not built yet (header_busy_ready)
-     - block bench sleep_edge: next part
-     - not run in this part
+     - SLEEP's rise delayed by four always-on delay gates (1.7 ns at ss_cold, 1.2 ns at ff_hot) into the
+       BUSY-gated latch; the command register refuses a command on the undelayed SLEEPB
+     - header block bench (delay and BUSY hold); the sweep bench sleep_edge comes with the next part
+     - BLOCK PASS at ss_cold, tt and ff_hot; the sweep is not run yet (pending D12)
    * - D13 the first edge after the release could take a command too early
-     - READY and its flop: not built yet (header_busy_ready)
-     - block bench wake_edge: next part
-     - not run in this part
+     - READY (kompa_timing) rises once the first precharge after the release has brought the replica
+       lines up; READY and SLEEPB gate WE and SE ahead of the command registers (kompa_top), so an
+       earlier edge is refused whole
+     - kompa_timing_tb at five corners (READY 1.3 to 2.3 ns after RSTB with stand-in replica lines); the
+       search bench's wake at ss_cold (READY 7.5 ns after SLEEP falls, the first edge 20 ns after);
+       the sweep bench wake_edge comes with the next part
+     - BLOCK PASS at five corners; the sweep is not run yet (pending D13)
    * - D14 the K drivers idled high against the K clamps
      - kompa_sldrv drives every K line low while RSTB is low (KENB = NOR(KEN, not RSTB), the key registers
        reset to 0); kompa_wrdrv does the same for every BL
@@ -100,6 +106,60 @@ transistor row, and the sleep and wake races") say so; they stay on signoff/pend
        code XOR 1111); across the pattern each parameter bit is written both ways
      - tests/test_cases.py::test_search_preload_is_the_complement_of_each_first_write
      - passes; the transistor result is search_typical's
+   * - D16 the 7T set phase stalls statically at ss_cold
+     - kompa_cell7 and kompa_cell7r take the Q-side pull-down's source from the row line WG; the header's
+       WG drivers (WG = not WS, on VDD) raise it while WS is low and hold it at VSS in reset and sleep
+     - `scripts/runblock benches/blocks/kompa_row_tb.sp C` for tt, ss_cold, ff_hot, sf_cold, fs_hot and
+       ss_hot (slow, 1.08 V, 85 C); the search bench at ss_cold (run S3)
+     - write_errors = 0 and search_errors = 0 at all six (the set 1.04 ns after WS falls at ss_cold,
+       notes/kompa_cell7_set.md); the search at ss_cold: see the README
+   * - D17 commands taken while SLEEP is high, and a fixed entry delay of about one clock period
+     - the sleep latch of D10 and D12 in place of the fixed delay (SLEEP's rise to RSTB's fall 2.7 ns at
+       ss_cold, 1.7 ns at ff_hot); WE and SE gated by SLEEPB and READY ahead of the registers; WLEN
+       gated by RSTB in kompa_timing
+     - header and timing block benches; the sleep bench with a command at every edge while SLEEP is high
+       and the sleep_edge sweep come with the next part
+     - BLOCK PASS (header at ss_cold, tt, ff_hot; timing at five corners, WLEN falls 0.05 to 0.10 ns after
+       RSTB); the macro-level run is pending (D17)
+   * - D18 the header bench ran at 1.2 V at every corner
+     - every block bench names its supply parameter vdd, which scripts/runblock sets for the corner, and
+       prints it; the header's figures are rerun at each corner's own supply
+     - `scripts/runblock benches/blocks/kompa_header_tb.sp C` for ss_cold, tt, ff_hot
+     - vdd = 1.08, 1.20, 1.32 printed; figures in notes/kompa_header.md (VDDP at 95% 4.77 ns after SLEEP
+       falls at ss_cold, RSTB rises 5.45 ns after)
+   * - D19 the VDDP-up detector draws crowbar current once VDDP floats up in a long sleep
+     - a series NMOS, off while the latch is asleep, cuts the detector; VDDP's long-sleep level from a
+       200 us transient of the whole macro asleep (benches/blocks/kompa_vddp_sleep.sp)
+     - header block bench, detector current with VDDP held at 0.2 to 0.6 V; kompa_vddp_sleep at ff_hot
+       from VDDP at 0 V and, in a copy, from VDDP at VDD
+     - 0.10 to 0.26 nA at ff_hot (the old detector drew 327 nA to 1.9 uA); both starts end at 29.6 mV,
+       where the macro draws 0.93 uA from VDD; the sleep-current window from that level comes with the
+       sleep bench (pending D19)
+   * - D20 precharge on during reset, fighting the DML and PML clamps
+     - RSTB holds PREB high in kompa_timing (PREB = NAND(RSTB, PRE))
+     - kompa_timing_tb at five corners: PREB high while RSTB is low; the header current during the wake
+       ramp comes with the wake bench
+     - BLOCK PASS at five corners; the wake bench is pending (D20)
+   * - D21 REF moves with the corner
+     - CA and CB are cap_cmim (489 and 534 fF); both charge to VDDP while KEN is low, and CB's lower plate
+       is driven to VSS once KEN rises, so no switch passes a mid-rail level (notes/ref_caps.md)
+     - kompa_timing_tb at tt, ss_cold, ff_hot, sf_cold, fs_hot, printing ref_ratio at SAE
+     - 0.504, 0.501, 0.507, 0.504, 0.504
+   * - D22 the margin measurement cannot see kickback, and its worst case is not in it
+     - the margin bench of the next part (both break positions, read at the latch's decision)
+     - none yet
+     - pending (D22). Its lesser points are answered: the K lines return high only when SAE falls, after
+       FEN (kompa_timing_tb); the replica K line is driven and loaded like a real one (D6); HITANY is a
+       latch of its own with no dip between two hits (kompa_encoder_tb, where hits decide 0.4 ns after
+       misses: the former OR of the flags fell to 0 V there, the latch stays above 90% of the supply);
+       inputs come through kit buffers and change 3.2 ns (the 2.2 ns D setup plus 1 ns) before each edge
+       of the search pattern
+   * - D23 a flop that samples READY costs the first edge
+     - no flop samples READY: READY and SLEEPB gate WE and SE ahead of the command registers (kompa_top),
+       so the first edge after READY takes its command
+     - the search bench: SLEEP falls at 2 ns and the first edge, at 22 ns, writes (run S3); the wake bench
+       and wake_edge come with the next part
+     - see the README (search_typical); the wake row itself is pending (D23)
 
 The second review of the plan (its cases 1 and 2) is D10 and D11 above. Both cases held for the plan:
 the plan had no rule for SLEEP against a write in progress, and no rule for the state of VDDP when the

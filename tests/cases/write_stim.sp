@@ -85,4 +85,14 @@ VTEST TEST 0 0
 .ic v(xdut.xcore.xr15b4.q)=0 v(xdut.xcore.xr15b4.qb)=1.0 v(xdut.xcore.xr15b5.q)=0 v(xdut.xcore.xr15b5.qb)=1.0 v(xdut.xcore.xr15b6.q)=0 v(xdut.xcore.xr15b6.qb)=1.0 v(xdut.xcore.xr15b7.q)=0 v(xdut.xcore.xr15b7.qb)=1.0
 .ic v(xdut.xcore.xr15b8.q)=0 v(xdut.xcore.xr15b8.qb)=1.0 v(xdut.xcore.xr15b9.q)=0 v(xdut.xcore.xr15b9.qb)=1.0 v(xdut.xcore.xr15b10.q)=1.0 v(xdut.xcore.xr15b10.qb)=0 v(xdut.xcore.xr15b11.q)=0 v(xdut.xcore.xr15b11.qb)=1.0
 .ic v(xdut.xcore.xr15p0.q)=0 v(xdut.xcore.xr15p0.qb)=1.0 v(xdut.xcore.xr15p1.q)=0 v(xdut.xcore.xr15p1.qb)=1.0 v(xdut.xcore.xr15p2.q)=1.0 v(xdut.xcore.xr15p2.qb)=0 v(xdut.xcore.xr15p3.q)=0 v(xdut.xcore.xr15p3.qb)=1.0
-.ic v(xdut.xhdr.asleep)=1.0 v(xdut.xhdr.asleepb)=0 v(xdut.xhdr.hg)=1.0 v(SLEEP_PIN)=1.0
+.ic v(xdut.xhdr.asleep)={vdd} v(xdut.xhdr.asleepb)=0 v(xdut.xhdr.hg)={vdd} v(xdut.sleepb)=0 v(xdut.xhdr.sd1)={vdd} v(xdut.xhdr.sd2)={vdd} v(xdut.xhdr.sd3)={vdd} v(xdut.xhdr.sd)={vdd} v(xdut.xhdr.nb)=0 v(xdut.ws0)={vdd} v(xdut.wg0)=0
+.ic v(xdut.ws1)={vdd} v(xdut.wg1)=0 v(xdut.ws2)={vdd} v(xdut.wg2)=0 v(xdut.ws3)={vdd} v(xdut.wg3)=0 v(xdut.ws4)={vdd} v(xdut.wg4)=0
+.ic v(xdut.ws5)={vdd} v(xdut.wg5)=0 v(xdut.ws6)={vdd} v(xdut.wg6)=0 v(xdut.ws7)={vdd} v(xdut.wg7)=0 v(xdut.ws8)={vdd} v(xdut.wg8)=0
+.ic v(xdut.ws9)={vdd} v(xdut.wg9)=0 v(xdut.ws10)={vdd} v(xdut.wg10)=0 v(xdut.ws11)={vdd} v(xdut.wg11)=0 v(xdut.ws12)={vdd} v(xdut.wg12)=0
+.ic v(xdut.ws13)={vdd} v(xdut.wg13)=0 v(xdut.ws14)={vdd} v(xdut.wg14)=0 v(xdut.ws15)={vdd} v(xdut.wg15)=0 v(SLEEP_PIN)={vdd} v(xbsleep.net1)=0
+.ic v(xbclk.net1)={vdd} v(xbwe.net1)={vdd} v(xbse.net1)={vdd} v(xbvalid.net1)={vdd}
+.ic v(xbtest.net1)={vdd} v(xbaddr0.net1)={vdd} v(xbaddr1.net1)={vdd} v(xbaddr2.net1)={vdd}
+.ic v(xbaddr3.net1)={vdd} v(xbd0.net1)={vdd} v(xbd1.net1)={vdd} v(xbd2.net1)={vdd}
+.ic v(xbd3.net1)={vdd} v(xbd4.net1)={vdd} v(xbd5.net1)={vdd} v(xbd6.net1)={vdd}
+.ic v(xbd7.net1)={vdd} v(xbd8.net1)={vdd} v(xbd9.net1)={vdd} v(xbd10.net1)={vdd}
+.ic v(xbd11.net1)={vdd}

@@ -123,6 +123,18 @@ the wake bench stopped at fs_hot (items 9 and 10; signoff/pending). The cause is
     unchanged with the header as 48 separate 10 um devices, with itl4 100, with abstol 1e-12, with trap,
     and with 0.2 fF on every node (cshunt).
 
-Fix now: the benches take ngspice's own trtol and chgtol with Gear and a 100 ps largest step
-(benches/kompa_dut.sp), and the SAE and FEN margins and the write phases use the kit's delay gates. The
+14. The macro with the sleep latch, WG drivers and input buffers stopped at start-up at ff_hot (0.16 ns)
+    and fs_hot (0.23 ns), ngspice naming the CLK buffer's inner node, and at fs_hot without the buffers
+    too (naming SLEEPB). Cause: with uic every node starts at 0 V, so the header's delay chain, the BUSY
+    gate, SLEEPB, every WS (0 V) and every WG (driven up by its inverter) started far from the asleep
+    state that the latch was preset to, and the regenerative settling of the latch and chain stopped the
+    step. Trtol 7, 12 or 20, reltol 1e-4, 2 fF on every pin and the buffers on a supply of their own did
+    not help. Every row also started in its set phase (WG at 0.64 V, WS low in a saved run at fs_hot),
+    which can set stored zeros to 1 before WS and WG settle. Fix: the benches preset the always-on domain as after a long sleep (latch, header gate,
+    delay chain, SLEEPB, the BUSY gate, WS at VDD and WG at VSS in every row) and the input buffers at their
+    inputs' levels (scripts/kompa_cases.py, initial_contents); the first 5 ns of the search deck then ran
+    through at both hot corners, and the whole pattern in run S4 (README).
+
+Fix now: the benches take Gear with trtol 20 and ngspice's own chgtol and a 100 ps largest step
+(benches/kompa_dut.sp), start the always-on domain from its asleep state (item 14), and the SAE and FEN margins and the write phases use the kit's delay gates. The
 runs that show it at every corner are named in the README.
