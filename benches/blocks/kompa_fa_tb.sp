@@ -23,6 +23,8 @@ CCO co 0 4f
 set num_threads=1
 save a b ci s co vddp
 tran 5p 16n
+let vsup = v(vddp)[0]
+echo vdd = $&vsup
 let vh = v(vddp)[0]
 let vm = vh/2
 let errors = 0

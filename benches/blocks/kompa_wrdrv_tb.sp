@@ -68,6 +68,7 @@ set num_threads=1
 save vddp bl0 bl1 bl10 bl11 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 blp0 blp1 blp2 blp3 blpb0 blpb1 blpb2 blpb3 q
 tran 10p 26n 0 40p
 let vh = v(vddp)[0]
+echo "vdd = $&vh"
 let vlo = 0.1*vh
 let vhi = 0.9*vh
 let errors = 0

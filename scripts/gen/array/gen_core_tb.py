@@ -152,6 +152,8 @@ sv += [f"i(VWS{w})" for w in range(16) if w != 5]
 sv += [f"v(xc.xr{WROW}b{b}.q)" for b in range(12)] + [f"v(xc.xr{WROW}p{j}.q)" for j in range(4)]
 for k in range(0, len(sv), 12): a("save " + " ".join(sv[k:k + 12]))
 a(f"tran 50p {t_end:.1f}n")
+a("let vsup = v(VDDA)[0]")
+a("echo vdd = $&vsup")
 a("meas tran vdd find v(VDDA) at=1n")
 a("let lv_half = vdd/2")
 a("let nbad = 0")

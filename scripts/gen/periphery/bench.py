@@ -43,6 +43,7 @@ def write(path, title, header_comment, includes, inputs, dut, loads, checks, gro
     a("save vddp " + " ".join(nodes))
     a(f"tran {tstep} {fmtn(tstop)} 0 {tmax}")
     a("let vh = v(vddp)[0]")
+    a("echo \"vdd = $&vh\"")
     a("let vlo = 0.1*vh")
     a("let vhi = 0.9*vh")
     a("let errors = 0")

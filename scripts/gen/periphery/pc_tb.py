@@ -67,6 +67,7 @@ set num_threads=1
 save c0 c1 c2 c3 vddp
 tran 10p {N*T:.1f}n 0 40p
 let vh = v(vddp)[0]
+echo "vdd = $&vh"
 let vm = vh/2
 compose expv values {' '.join(str(e) for e in exp)}
 let errors = 0
