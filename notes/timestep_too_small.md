@@ -133,8 +133,16 @@ the wake bench stopped at fs_hot (items 9 and 10; signoff/pending). The cause is
     which can set stored zeros to 1 before WS and WG settle. Fix: the benches preset the always-on domain as after a long sleep (latch, header gate,
     delay chain, SLEEPB, the BUSY gate, WS at VDD and WG at VSS in every row) and the input buffers at their
     inputs' levels (scripts/kompa_cases.py, initial_contents); the first 5 ns of the search deck then ran
-    through at both hot corners, and the whole pattern in run S4 (README).
+    through at both hot corners.
+15. With that start and every input through a kit buffer, the whole search deck (trtol 20) stopped at
+    fs_hot at 39.07 ns, 0.27 ns after the inputs' first change for the second edge, and at ff_hot at
+    185.3 ns, ngspice naming the CLK buffer's inner node both times though CLK was quiet. Without the
+    buffers the same deck ran the first 60 ns at fs_hot. Not traced yet. The benches drive the pins from
+    their sources again, and the buffers are on signoff/pending (input_buffers); the next try is the
+    buffers with ngspice's own trtol (7) at the hot corners, whose run was ended unfinished past 39 ns
+    to free the machine.
 
 Fix now: the benches take Gear with trtol 20 and ngspice's own chgtol and a 100 ps largest step
-(benches/kompa_dut.sp), start the always-on domain from its asleep state (item 14), and the SAE and FEN margins and the write phases use the kit's delay gates. The
+(benches/kompa_dut.sp), start the always-on domain from its asleep state (item 14), drive the pins
+straight from the sources (item 15), and the SAE and FEN margins and the write phases use the kit's delay gates. The
 runs that show it at every corner are named in the README.
