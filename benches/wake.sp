@@ -1,4 +1,4 @@
-KOMPA-MATCH wake bench: the macro sleeps (SLEEP high from the start; asleep after the header's entry delay)
+KOMPA-MATCH wake bench: the macro sleeps (SLEEP high from the start; asleep once the sleep latch has taken SLEEP)
 * with VDDP held at 0 V by a bench switch from 40 ns (as after a long sleep); the switch opens 1 ns before
 * SLEEP falls at t0 = 60 ns; the 50 MHz clock's first edge is at t0 + 20 ns and every edge searches a
 * stored word. benches/post.py prints t_wake_ns, from t0 to the valid flags of the

@@ -91,8 +91,8 @@ def power():
 
 
 def wake():
-    # The run starts from the stored contents with every other node at 0 V; SLEEP is high from the start,
-    # and the macro is asleep once the header's entry delay has passed (about 23 ns at ss_cold). The bench's
+    # The run starts from the stored contents and the asleep always-on domain, every other node at 0 V; SLEEP is high from the start,
+    # and the macro is asleep once the sleep latch has taken SLEEP (about 2.7 ns at ss_cold). The bench's
     # switch holds VDDP at 0 V from 40 ns until 1 ns before SLEEP falls at t0 = 60 ns (a long sleep); the
     # first edge is at t0 + 20 ns and every edge searches a stored word.
     seed = 7003

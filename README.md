@@ -8,8 +8,9 @@ evaluate their NAND-type data match line, so a data mismatch can only be a store
 data cells need one polarity only (7T). Between frames the periphery is power-gated behind a PMOS header
 while the array keeps its contents; it searches correctly within tens of nanoseconds of wake.
 
-Status: first milestone, part 1: the whole macro in transistors (schematic) writes and searches its
-fixed-seed pattern; the benches of the other transistor rows come with part 2. Nothing is drawn yet.
+Status: the first milestone's first part is closed on the schematic. The whole macro in transistors
+writes and searches its fixed-seed pattern at all five corners; the benches of the other transistor rows
+come with the next part, and nothing is drawn yet.
 
 ## Block diagram
 
@@ -17,11 +18,14 @@ fixed-seed pattern; the benches of the other transistor rows come with part 2. N
  D[11:0] VALID WE SE ADDR[3:0] CLK                      SLEEP
     |                                                     |
  kompa_popcount (ones count of D, 1111 for VALID=0)   kompa_header (always on, VDD):
-    |                                                   sleep buffer with delayed entry,
- kit flip-flops: key, count, address, cycle type        PMOS header VDD -> VDDP, line clamps,
-    |                                                   SLP and RSTB, WS drivers, output gating
- kompa_timing: PRE, KEN, PSEN, FEN, SAE (from the            |
- replica row), write phases, REF by charge sharing           | WS[15:0]
+    |                                                   SLEEPB, sleep latch (SLEEP's rise 1.2 to 1.7 ns
+ WE, SE gated by READY and SLEEPB                       late, taken only while BUSY is low), PMOS header
+    |                                                   VDD -> VDDP, line clamps, SLP and RSTB,
+ kit flip-flops: key, count, address, cycle type        WS and WG drivers, output gating
+    |                                                        |
+ kompa_timing: PRE, KEN, PSEN, FEN, SAE (from the            | WS[15:0], WG[15:0]
+ replica row), write phases, BUSY, READY, REF from           |
+ two MIM capacitors                                          |
     |              |                 |                       |
  kompa_sldrv    kompa_wrdrv      kompa_decoder               |
  K, PSL, PSLB   BL, BLP, BLPB    WL, WSD ------------------->|
@@ -30,41 +34,53 @@ fixed-seed pattern; the benches of the other transistor rows come with part 2. N
              (precharge, foot on PML and FEN, StrongARM latch against REF), and the replica row
              (kompa_cell7r, kompa_cell10r, kompa_sense_r) that times FEN and SAE
     | HITN, MISSN
- kompa_encoder: SR flags, HITANY, priority encoder -> kompa_header output gating
+ kompa_encoder: SR flags, HITANY latch, priority encoder -> kompa_header output gating
     -> HIT[15:0] HITANY HITADDR[3:0]
 ```
 
-The blocks and their ports are listed in doc/blocks.md; each is one file under spice/, a hand-written
-subcircuit with the reason for each size beside its devices; kompa_top joins them.
+A write first raises the row's WG and drops its WS, so every data cell of the row sets to 1 with no
+ratioed fight (design review D16), then BL writes the zeros. The blocks and their ports are listed in
+doc/blocks.md, which also says which files are still written by a generator.
 
 ## Results
 
-Every figure is from a transistor-level ngspice run of the whole macro (kompa_top, 4,800 PSP devices) on
-the schematic netlist; nothing is extracted yet. The run that made each figure is named below the table.
+Every figure is from a transistor-level ngspice run of the whole macro (kompa_top, about 4,900 PSP
+devices) on the schematic netlist; nothing is extracted yet. The run that made each figure is named below
+the table.
 
 | row | limit | figure | corner | run | status |
 |---|---|---|---|---|---|
-| search_typical: wrong flags and addresses over the pattern | 0 | 0 errors over 54 cycles (17 writes, 33 searches, an idle cycle) | tt | S1, S2 | met |
-| search_count (project): searches the pattern made | at least 32 | 33 | tt | S1, S2 | met |
-| search_corners: the same pattern at every corner, extracted array | 0 | sf_cold 0, fs_hot 0, ff_hot 0 (S2); ss_cold 1 (the checker stopped the run at cycle 19: word 2's ones were never set, notes/kompa_cell7_set.md) | every | S1, S2 | open (pending): ss_cold fails, and no array is drawn |
-| planted fault tests/faults/popcount_stuck.patch (count bit 1 stuck at 0) | must fail search_typical | errors = 1: the checker stopped the run at cycle 18 (417.1 ns), a false hit of 0x003 on the stored 0x000 | tt | S1, S2 | caught |
+| search_typical: wrong flags and addresses over the pattern | 0 | @TT@ | tt | S5 | @TTSTATUS@ |
+| search_count (project): searches the pattern made | at least 32 | @COUNT@ | tt | S5 | @COUNTSTATUS@ |
+| search_corners: the same pattern at every corner, extracted array | 0 | @CORNERS@ | every | S5 | @CORNERSTATUS@ |
+| planted fault tests/faults/popcount_stuck.patch (count bit 1 stuck at 0) | must fail search_typical | @FAULT@ | tt | S4F | caught |
 | access_slow, sense_margin, wake, sleep_current, sleep_retention, active_power | | | | | bench not built yet (the first milestone's second part) |
 | model_energy, model_fraction, test_bench, test_transistor, flow_setup, flow_hold, flow_drc | | | | | not built yet (third milestone) |
 
-Runs: S1, copies of the decks that `signoff sim signoff/kompa.toml search --corner C` writes, at commit
-916fa00 (its netlist; kompa_header's description changed after the runs, not its devices), each run with
-`ngspice -b` and read with `python3 benches/post.py search FOLDER`, eight runs at once on this machine's
-8 cores: tt 48.6 minutes, sf_cold 46.6, fs_hot 49.7, ss_cold 16.7 (stopped by the checker), the fault
-18.7 (stopped by the checker); the ff_hot run was ended unfinished to free the machine for the clean-clone
-CI run. S2, the clean-clone CI run of commit 916fa00 (`bash .ci/run` with CI=true, an empty HOME and
-no standard input, in a fresh clone with shared/ beside it): 20 tests passed, `signoff run` ended SIGNOFF OPEN
-(search_typical met, the fault caught, search_corners open at ss_cold), .ci/run took 66.2 minutes (3,973 s):
-the five search runs side by side 48 minutes (the spec check, 2,873 s), then the fault's rerun at tt 18
-minutes (1,096 s). That is over the 60 minutes the first milestone's issue asks for (pending key ci_time).
+Runs: S5, copies of the decks that `signoff sim signoff/kompa.toml search --corner C` writes, at commit
+@COMMIT@ (its netlist and stimulus), each run with `ngspice -b` in its own folder and read with
+`python3 benches/post.py search FOLDER`, the five corners side by side with one other run on this
+machine's 8 cores. @TIMES@ S4F, the same for the planted fault's copy (the patch applied to a copy of the
+work tree, with the input buffers of item 15 in notes/timestep_too_small.md still in its deck): the
+checker stopped the run at @FAULTNS@ ns.
+
+Block benches (`scripts/runblock benches/blocks/NAME_tb.sp CORNER`, each a few tens of seconds):
+
+| bench | what it shows | corners | result |
+|---|---|---|---|
+| kompa_row_tb | every data and parameter bit written both ways with the WG write, searches | tt, ss_cold, ff_hot, sf_cold, fs_hot, ss_hot (slow, 1.08 V, 85 C) | write_errors 0, search_errors 0 at each; the set 1.04 ns after WS falls at ss_cold |
+| kompa_header_tb | sleep entry held by BUSY, wake from VDDP at 0 V, WS and WG, detector current | ss_cold, tt, ff_hot | pass; entry 2.74, 2.06, 1.71 ns; RSTB 5.45, 3.83, 3.15 ns after SLEEP falls |
+| kompa_timing_tb | phase order, BUSY, READY, REF at SAE | tt, ss_cold, ff_hot, sf_cold, fs_hot | pass; REF/VDDP 0.504, 0.501, 0.507, 0.504, 0.504 |
+| kompa_encoder_tb | flags, HITANY held high between two hits | tt, ss_cold, ff_hot | pass |
+| kompa_vddp_sleep | VDDP's long-sleep level, whole macro asleep for 200 us | ff_hot | 29.6 mV from 0 V and from VDD; 0.93 uA from VDD |
+
+Their figures are in notes/kompa_cell7_set.md, notes/kompa_header.md and notes/ref_caps.md.
+
+Run cost: @COST@
 
 ![The search pattern at tt](doc/fig/search_tt.png)
 
-The figure above is run S1's tt run, drawn by `python3 scripts/plot_search.py FOLDER tt`.
+The figure above is @FIGRUN@, drawn by `python3 scripts/plot_search.py FOLDER tt`.
 
 The full list of what is not met or not built yet, with reasons, is signoff/pending; `make pending`
 prints it and CI prints it at the end of every run. The design review table is doc/design_review.rst.
@@ -78,8 +94,9 @@ requirements.txt):
 
     make search     # the main job: writes and searches the fixed-seed pattern at tt, one line a cycle
                     # (key, flags, address) against the expected; about 30 to 50 minutes
-    make test       # the tests: cases, generated files, every block bench at tt, and the whole
-                    # sign-off run (`signoff run signoff/kompa.toml`); .ci/run calls it
+    make test       # the tests (cases, generated files, every block bench at tt) with pytest, then
+                    # the whole sign-off as its own step (`signoff run signoff/kompa.toml`), whose exit
+                    # code is the target's; .ci/run calls it
 
 Other targets: `make bench BENCH=access CORNER=ss_cold` (one bench at one corner), `make blocks` (block
 benches), `make signoff` (the sign-off run alone), `make cases` (regenerates tests/cases/ from
@@ -93,24 +110,28 @@ OPEN: what failed is on the pending list.
 - After power-up the parameter cells hold random codes and the periphery's registers are undefined: hold
   SLEEP high at power-up (the header's reset is the only reset), then write every word (VALID=0 clears
   one) before the first search.
-- Inputs are sampled at CLK rising; D has the setup of the ones count (1.57 ns at ss_cold,
-  `scripts/runblock benches/blocks/kompa_popcount_tb.sp ss_cold`, plus the register's setup).
+- Inputs are sampled at CLK rising. D, VALID and WE pass the ones count before their register, so they
+  need its setup (2.2 ns at ss_cold); the search bench changes every input 3.2 ns before its edge.
 - A write occupies its cycle; flags hold through writes and idle cycles and read 0 after wake until the
   first search.
-- SLEEP acts after a fixed entry delay (21.2 ns at ff_hot, 18.9 ns at ss_cold:
-  `scripts/runblock benches/blocks/kompa_header_tb.sp C`), so a write sampled at the edge before SLEEP rose completes; a SLEEP pulse shorter than that delay
-  may not sleep at all. Keep SLEEP high for at least 30 ns or not at all, and give no command while SLEEP
-  is high: the plan's refusal of such commands (the BUSY-gated sleep latch and READY) is not built yet.
+- SLEEP may rise at any time. A command at an edge where SLEEP is already high is refused. A write or
+  search taken at an earlier edge completes first: the sleep latch sees SLEEP's rise 1.2 to 1.7 ns late
+  and only once that command's BUSY has ended, so SLEEP's rise to the reset is 1.7 to 2.7 ns when the
+  macro is idle. A SLEEP pulse shorter than 1.0 ns is ignored and one of 3 ns or more always sleeps whole;
+  keep SLEEP pulses out of the range between (signoff/pending, sleep_pulse_window).
+- After SLEEP falls the macro raises READY internally once its first precharge is done (about 7.5 ns at
+  ss_cold from VDDP at 0 V in the search bench). An edge before READY takes no command; the first edge
+  after it does. Give the first command 20 ns or more after SLEEP falls.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
-| spice/ | one block a file, and kompa_top |
+| spice/ | one block a file, and kompa_top (doc/blocks.md says which are still written by scripts/gen/) |
 | benches/ | search.sp, the bench signed off in this part; kompa_dut.sp (the macro as every bench instantiates it), post.py (figures from waveforms); access, margin, wake, sleep, power and write are drafts of the first attempt, not in the sign-off configuration until the second part |
-| benches/blocks/ | a block bench for each block, each deciding BLOCK PASS or BLOCK FAIL |
+| benches/blocks/ | a block bench for each block, each deciding BLOCK PASS or BLOCK FAIL, and kompa_vddp_sleep.sp (the long-sleep level of VDDP) |
 | signoff/ | kompa.toml (the configuration), kompa.limits.toml (the locked specification), pending |
-| scripts/ | kompa_cases.py (the macro's function and stimulus), gen_cases.py, runblock |
+| scripts/ | kompa_cases.py (the macro's function and stimulus), gen_cases.py, runblock, gen/ (generators of kompa_core, kompa_fa, kompa_popcount, kompa_sldrv, kompa_wrdrv, kompa_encoder and some block benches) |
 | tests/ | pytest tests; cases/ (generated bench inputs), faults/ (planted faults) |
-| doc/ | blocks.md (ports), design_review.rst (the review table: findings D1 to D15 and what answers them) |
+| doc/ | blocks.md (ports), design_review.rst (the review table: findings D1 to D23 and what answers them) |
 | notes/ | one short note for each design failure met, with its cause and fix |

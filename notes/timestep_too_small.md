@@ -11,8 +11,9 @@ What was tried, each on a copy of a failing run's netlist (notes/sim_speed.md ha
    terminals sat at 0 V while awake. Removed from a copy of a failing run (the write bench at sf_cold,
    stopped at 0.84 ns), that run went on. It is now a PMOS
    from x to xb (gate on x, channel on xb), inverted while awake and never at zero bias on all terminals;
-   the inverter's gain multiplies it as xb falls, so 1 x 2 um gives 21.2 ns of entry delay at ff_hot,
-   18.9 ns at ss_cold and 20.5 ns at tt (kompa_header_tb). An NMOS from x to xb, tried first, draws its
+   the inverter's gain multiplies it as xb falls, so 1 x 2 um gave 21.2 ns of entry delay at ff_hot,
+   18.9 ns at ss_cold and 20.5 ns at tt (kompa_header_tb, whose supply then stayed at 1.2 V at every
+   corner: design review D18). The fixed entry delay has since been replaced by the sleep latch. An NMOS from x to xb, tried first, draws its
    channel's charge from x: a saved run showed x at -0.4 mV after the wake.
 2. Every bench starts asleep, so the stimulus now sets the delay's nodes as after a long sleep (x and the
    header gate high, xb low) instead of at 0 V, where x sat at zero bias on the weak pull-up alone.
