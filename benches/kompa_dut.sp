@@ -1,14 +1,36 @@
 * kompa_dut: the macro as every KOMPA-MATCH bench instantiates it: kompa_top and the levels above the leaf
-* blocks, fed from {vdd}, each output loaded by 10 fF. Included by the bench decks. The always-on domain
-* starts from the .ic lines that scripts/kompa_cases.py writes with the array's contents. The benches'
-* sources drive the pins directly: with every input through a kit buffer the search deck stopped with
-* 'timestep too small' at ff_hot and fs_hot (notes/timestep_too_small.md, item 15; signoff/pending,
-* input_buffers).
+* blocks, fed from {vdd}, every input through a kit buffer, each output loaded by 10 fF. Included by the
+* bench decks; their sources drive the buffers' inputs (CLK, WE, ...), the macro's pins are NAME_PIN. The
+* buffers and the always-on domain start from the .ic lines that scripts/kompa_cases.py writes with the
+* array's contents.
 .include ../spice/kompa_top.sp
 .include ../spice/kompa_core.sp
 .include ../spice/kompa_popcount.sp
 VDD VDD 0 {vdd}
-XDUT CLK WE SE VALID SLEEP TEST ADDR0 ADDR1 ADDR2 ADDR3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 HIT0 HIT1 HIT2 HIT3 HIT4 HIT5 HIT6 HIT7 HIT8 HIT9 HIT10 HIT11 HIT12 HIT13 HIT14 HIT15 HITANY HITADDR0 HITADDR1 HITADDR2 HITADDR3
+* inputs through kit buffers: a real source impedance and real edges at the pins
+XBCLK CLK_PIN CLK VDD 0 sg13g2_buf_2
+XBWE WE_PIN WE VDD 0 sg13g2_buf_1
+XBSE SE_PIN SE VDD 0 sg13g2_buf_1
+XBVALID VALID_PIN VALID VDD 0 sg13g2_buf_1
+XBSLEEP SLEEP_PIN SLEEP VDD 0 sg13g2_buf_1
+XBTEST TEST_PIN TEST VDD 0 sg13g2_buf_1
+XBADDR0 ADDR0_PIN ADDR0 VDD 0 sg13g2_buf_1
+XBADDR1 ADDR1_PIN ADDR1 VDD 0 sg13g2_buf_1
+XBADDR2 ADDR2_PIN ADDR2 VDD 0 sg13g2_buf_1
+XBADDR3 ADDR3_PIN ADDR3 VDD 0 sg13g2_buf_1
+XBD0 D0_PIN D0 VDD 0 sg13g2_buf_1
+XBD1 D1_PIN D1 VDD 0 sg13g2_buf_1
+XBD2 D2_PIN D2 VDD 0 sg13g2_buf_1
+XBD3 D3_PIN D3 VDD 0 sg13g2_buf_1
+XBD4 D4_PIN D4 VDD 0 sg13g2_buf_1
+XBD5 D5_PIN D5 VDD 0 sg13g2_buf_1
+XBD6 D6_PIN D6 VDD 0 sg13g2_buf_1
+XBD7 D7_PIN D7 VDD 0 sg13g2_buf_1
+XBD8 D8_PIN D8 VDD 0 sg13g2_buf_1
+XBD9 D9_PIN D9 VDD 0 sg13g2_buf_1
+XBD10 D10_PIN D10 VDD 0 sg13g2_buf_1
+XBD11 D11_PIN D11 VDD 0 sg13g2_buf_1
+XDUT CLK_PIN WE_PIN SE_PIN VALID_PIN SLEEP_PIN TEST_PIN ADDR0_PIN ADDR1_PIN ADDR2_PIN ADDR3_PIN D0_PIN D1_PIN D2_PIN D3_PIN D4_PIN D5_PIN D6_PIN D7_PIN D8_PIN D9_PIN D10_PIN D11_PIN HIT0 HIT1 HIT2 HIT3 HIT4 HIT5 HIT6 HIT7 HIT8 HIT9 HIT10 HIT11 HIT12 HIT13 HIT14 HIT15 HITANY HITADDR0 HITADDR1 HITADDR2 HITADDR3
 + TDONE TPASS TFAIL0 TFAIL1 TFAIL2 TFAIL3 VDD 0 kompa_top
 CLHIT0 HIT0 0 10f
 CLHIT1 HIT1 0 10f
@@ -38,8 +60,8 @@ CLTFAIL1 TFAIL1 0 10f
 CLTFAIL2 TFAIL2 0 10f
 CLTFAIL3 TFAIL3 0 10f
 * Simulator accuracy (notes/timestep_too_small.md, notes/sim_speed.md): Gear integration, reltol 1e-3,
-* trtol 20 with ngspice's own chgtol 1e-14, abstol 100 pA, 100 pS from every node to ground (rshunt: at most
-* 2.2 uA over the macro's nodes at 1.32 V, against about 150 uA of mean active current), KLU. Each bench's
-* tran line names its largest step. trtol 20 takes about 30% fewer Newton iterations than ngspice's own 7;
-* the whole search pattern read the same flags with it at all five corners (README, run S3).
-.options method=gear reltol=1e-3 trtol=20 abstol=1e-10 klu rshunt=1e10
+* ngspice's own trtol (7) and chgtol (1e-14), abstol 100 pA, 100 pS from every node to ground (rshunt: at
+* most 2.2 uA over the macro's nodes at 1.32 V, against about 150 uA of mean active current), KLU. Each
+* bench's tran line names its largest step. trtol 20 and 12 save about 30% and 26% of the iterations, but
+* they stopped the search deck with 'timestep too small' at tt, ff_hot and fs_hot (item 15 of the note).
+.options method=gear reltol=1e-3 trtol=7 abstol=1e-10 klu rshunt=1e10

@@ -152,8 +152,8 @@ transistor row, and the sleep and wake races") say so; they stay on signoff/pend
        FEN (kompa_timing_tb); the replica K line is driven and loaded like a real one (D6); HITANY is a
        latch of its own with no dip between two hits (kompa_encoder_tb, where hits decide 0.4 ns after
        misses: the former OR of the flags fell to 0 V there, the latch stays above 90% of the supply);
-       the search pattern's inputs change 3.2 ns (the 2.2 ns D setup plus 1 ns) before each edge. Inputs
-       through kit buffers are pending (input_buffers: the hot corners stopped with 'timestep too small')
+       every input reaches the macro through a kit buffer (benches/kompa_dut.sp), and the search
+       pattern's inputs change 3.2 ns (the 2.2 ns D setup plus 1 ns) before each edge (run S7)
    * - D23 a flop that samples READY costs the first edge
      - no flop samples READY: READY and SLEEPB gate WE and SE ahead of the command registers (kompa_top),
        so the first edge after READY takes its command

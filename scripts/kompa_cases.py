@@ -10,7 +10,8 @@ first search.
 
 Stimulus: inputs change the datasheet's D setup time plus 1 ns (INPUT_LEAD) before the edge that samples
 them, so the ones count's setup is exercised at every corner, and hold until then in the next cycle; edges
-of 100 ps at the bench's sources, which drive the pins (benches/kompa_dut.sp). The macro starts asleep and wakes at T_WAKE; the first edge is at T_FIRST, 20 ns after the wake, as in the
+of 100 ps at the bench's sources, which reach the pins through kit buffers (benches/kompa_dut.sp). The macro
+starts asleep and wakes at T_WAKE; the first edge is at T_FIRST, 20 ns after the wake, as in the
 specification's wake figure.
 """
 
@@ -175,14 +176,17 @@ def initial_contents(words, codes, dut="xdut"):
         for name, q in cells:
             ic.append(f"v({dut}.xcore.xr{w}{name}.q)={1.0 if q else 0} v({dut}.xcore.xr{w}{name}.qb)={0 if q else 1.0}")
     # The always-on domain as after a long sleep (every bench starts asleep): latch set, header gate high,
-    # SLEEP's delay chain high, WS at VDD and WG at VSS in every row. From 0 V these nodes started the runs
-    # through a regenerative event that stopped ff_hot and fs_hot at 0.2 ns and, with WG up and WS down in
-    # every row, could set cells to 1 (notes/timestep_too_small.md, item 14).
+    # SLEEP's delay chain high, WS at VDD and WG at VSS in every row, the input buffers (benches/kompa_dut.sp)
+    # at their inputs' levels. From 0 V these nodes started the runs through a regenerative event that
+    # stopped ff_hot and fs_hot at 0.2 ns and, with WG up and WS down in every row, could set cells to 1
+    # (notes/timestep_too_small.md, item 14).
     ic += [f"v({dut}.xhdr.asleep)={{vdd}} v({dut}.xhdr.asleepb)=0 v({dut}.xhdr.hg)={{vdd}} v({dut}.sleepb)=0"]
     ic += [f"v({dut}.xhdr.sd1)={{vdd}} v({dut}.xhdr.sd2)={{vdd}} v({dut}.xhdr.sd3)={{vdd}} v({dut}.xhdr.sd)={{vdd}}"]
     ic += [f"v({dut}.xhdr.nb)=0"]
     ic += [f"v({dut}.ws{w})={{vdd}} v({dut}.wg{w})=0" for w in range(WORDS)]
-
+    ic += ["v(SLEEP_PIN)={vdd} v(xbsleep.net1)=0"]
+    ic += [f"v(xb{n}.net1)={{vdd}}" for n in ["clk", "we", "se", "valid", "test"] + [f"addr{i}" for i in range(4)]
+           + [f"d{i}" for i in range(BITS)]]
     return "".join(f".ic {' '.join(ic[i:i + 4])}\n" for i in range(0, len(ic), 4))
 
 

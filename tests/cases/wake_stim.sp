@@ -89,4 +89,10 @@ VTEST TEST 0 0
 .ic v(xdut.ws1)={vdd} v(xdut.wg1)=0 v(xdut.ws2)={vdd} v(xdut.wg2)=0 v(xdut.ws3)={vdd} v(xdut.wg3)=0 v(xdut.ws4)={vdd} v(xdut.wg4)=0
 .ic v(xdut.ws5)={vdd} v(xdut.wg5)=0 v(xdut.ws6)={vdd} v(xdut.wg6)=0 v(xdut.ws7)={vdd} v(xdut.wg7)=0 v(xdut.ws8)={vdd} v(xdut.wg8)=0
 .ic v(xdut.ws9)={vdd} v(xdut.wg9)=0 v(xdut.ws10)={vdd} v(xdut.wg10)=0 v(xdut.ws11)={vdd} v(xdut.wg11)=0 v(xdut.ws12)={vdd} v(xdut.wg12)=0
-.ic v(xdut.ws13)={vdd} v(xdut.wg13)=0 v(xdut.ws14)={vdd} v(xdut.wg14)=0 v(xdut.ws15)={vdd} v(xdut.wg15)=0
+.ic v(xdut.ws13)={vdd} v(xdut.wg13)=0 v(xdut.ws14)={vdd} v(xdut.wg14)=0 v(xdut.ws15)={vdd} v(xdut.wg15)=0 v(SLEEP_PIN)={vdd} v(xbsleep.net1)=0
+.ic v(xbclk.net1)={vdd} v(xbwe.net1)={vdd} v(xbse.net1)={vdd} v(xbvalid.net1)={vdd}
+.ic v(xbtest.net1)={vdd} v(xbaddr0.net1)={vdd} v(xbaddr1.net1)={vdd} v(xbaddr2.net1)={vdd}
+.ic v(xbaddr3.net1)={vdd} v(xbd0.net1)={vdd} v(xbd1.net1)={vdd} v(xbd2.net1)={vdd}
+.ic v(xbd3.net1)={vdd} v(xbd4.net1)={vdd} v(xbd5.net1)={vdd} v(xbd6.net1)={vdd}
+.ic v(xbd7.net1)={vdd} v(xbd8.net1)={vdd} v(xbd9.net1)={vdd} v(xbd10.net1)={vdd}
+.ic v(xbd11.net1)={vdd}

@@ -135,15 +135,18 @@ the wake bench stopped at fs_hot (items 9 and 10; signoff/pending). The cause is
     delay chain, SLEEPB, the BUSY gate, WS at VDD and WG at VSS in every row) and the input buffers at their
     inputs' levels (scripts/kompa_cases.py, initial_contents); the first 5 ns of the search deck then ran
     through at both hot corners.
-15. With that start and every input through a kit buffer, the whole search deck (trtol 20) stopped at
-    fs_hot at 39.07 ns, 0.27 ns after the inputs' first change for the second edge, and at ff_hot at
-    185.3 ns, ngspice naming the CLK buffer's inner node both times though CLK was quiet. Without the
-    buffers the same deck ran the first 60 ns at fs_hot. Not traced yet. The benches drive the pins from
-    their sources again, and the buffers are on signoff/pending (input_buffers); the next try is the
-    buffers with ngspice's own trtol (7) at the hot corners, whose run was ended unfinished past 39 ns
-    to free the machine.
+15. With that start and trtol 20 the whole search deck stopped with 'timestep too small' at fs_hot at
+    39.07 ns and at ff_hot at 185.3 ns with the inputs through kit buffers, and at tt at 99.49 ns with the
+    pins driven straight from the sources; with trtol 12 and the buffers at fs_hot at 299.7 ns. ngspice
+    named a quiet node each time (the CLK buffer's inner node, SLEEPB), and 2 fF on SLEEPB stopped the tt
+    run at the same instant to the picosecond. Every node saved through the tt stop shows the cause: the
+    inputs had changed 0.7 ns before for the next edge, and the ones count and the count register's
+    master latch were switching with 100 ps steps (q0 of the count fell 1.07 V in one step), after which
+    no step converged. A loose trtol lets Gear take the 100 ps cap straight through fast logic edges.
+    Fix: the benches keep ngspice's own trtol (7) (signoff/pending, trtol); run S7 ran the whole pattern
+    with it and the buffers at every corner (README).
 
-Fix now: the benches take Gear with trtol 20 and ngspice's own chgtol and a 100 ps largest step
-(benches/kompa_dut.sp), start the always-on domain from its asleep state (item 14), drive the pins
-straight from the sources (item 15), and the SAE and FEN margins and the write phases use the kit's delay gates. The
-runs that show it at every corner are named in the README.
+Fix now: the benches take Gear with ngspice's own trtol (7) and chgtol (1e-14) and a 100 ps largest step
+(benches/kompa_dut.sp), start the always-on domain and the input buffers from their asleep levels (item
+14), and the SAE and FEN margins and the write phases use the kit's delay gates. The runs that show it at
+every corner are named in the README.
