@@ -50,19 +50,21 @@ the table.
 
 | row | limit | figure | corner | run | status |
 |---|---|---|---|---|---|
-| search_typical: wrong flags and addresses over the pattern | 0 | @TT@ | tt | S5 | @TTSTATUS@ |
-| search_count (project): searches the pattern made | at least 32 | @COUNT@ | tt | S5 | @COUNTSTATUS@ |
-| search_corners: the same pattern at every corner, extracted array | 0 | @CORNERS@ | every | S5 | @CORNERSTATUS@ |
-| planted fault tests/faults/popcount_stuck.patch (count bit 1 stuck at 0) | must fail search_typical | @FAULT@ | tt | S4F | caught |
+| search_typical: wrong flags and addresses over the pattern | 0 | 0 errors over 54 cycles (17 writes, 33 searches, an idle cycle) | tt | S7 | met |
+| search_count (project): searches the pattern made | at least 32 | 33 | tt | S7 | met |
+| search_corners: the same pattern at every corner, extracted array | 0 | 0 errors at tt, ss_cold, ff_hot, sf_cold and fs_hot, each over the whole pattern | every | S7 | met on the schematic; the extracted array waits for the layout (pending key layout) |
+| planted fault tests/faults/popcount_stuck.patch (count bit 1 stuck at 0) | must fail search_typical | errors = 1: the checker stopped the run at cycle 18 (399.1 ns), a false hit of 0x003 on the stored 0x000 | tt | S4F | caught |
 | access_slow, sense_margin, wake, sleep_current, sleep_retention, active_power | | | | | bench not built yet (the first milestone's second part) |
 | model_energy, model_fraction, test_bench, test_transistor, flow_setup, flow_hold, flow_drc | | | | | not built yet (third milestone) |
 
-Runs: S5, copies of the decks that `signoff sim signoff/kompa.toml search --corner C` writes, at commit
-@COMMIT@ (its netlist and stimulus), each run with `ngspice -b` in its own folder and read with
-`python3 benches/post.py search FOLDER`, the five corners side by side with one other run on this
-machine's 8 cores. @TIMES@ S4F, the same for the planted fault's copy (the patch applied to a copy of the
-work tree, with the input buffers of item 15 in notes/timestep_too_small.md still in its deck): the
-checker stopped the run at @FAULTNS@ ns.
+Runs: S7, copies of the decks that `signoff sim signoff/kompa.toml search --corner C` writes, with the
+netlist and stimulus of commit aa0bc4c (the decks were written from a copy of the tree whose spice/,
+stimulus and bench devices compare equal to that commit's), each run with `ngspice -b` in its own folder
+and read with `python3 benches/post.py search FOLDER`, the five corners side by side with four to nine
+other ngspice runs on this machine's 8 cores. Wall times: tt 67.9 minutes, ss_cold 59.9, ff_hot 69.2, sf_cold
+65.8, fs_hot 68.7. S4F, the planted fault's copy of the tree with the decks of run S4 (the same as S7's but
+with trtol 20, which item 15 of notes/timestep_too_small.md took out after S4's hot corners stopped), at tt: the checker stopped the run at
+399.1 ns, after 20.1 minutes.
 
 Block benches (`scripts/runblock benches/blocks/NAME_tb.sp CORNER`, each a few tens of seconds):
 
@@ -76,11 +78,16 @@ Block benches (`scripts/runblock benches/blocks/NAME_tb.sp CORNER`, each a few t
 
 Their figures are in notes/kompa_cell7_set.md, notes/kompa_header.md and notes/ref_caps.md.
 
-Run cost: @COST@
+Run cost: the search run at tt took 4,063 CPU seconds of analysis for its 1,102 simulated ns, 3.7 s a
+simulated ns (97,239 Newton iterations, 88 a ns), with between five and eleven ngspice runs on the machine; the other corners took
+3.2 (ss_cold) to 3.8 (ff_hot) s a ns. Iterations cost about 25 ms each with one run on the machine and
+about 40 to 60 ms with eight (notes/sim_speed.md), so CI's five runs side by side cost less a ns than
+that. trtol 20 or 12 would cut the iterations by a quarter, but they stopped the deck (signoff/pending,
+trtol).
 
 ![The search pattern at tt](doc/fig/search_tt.png)
 
-The figure above is @FIGRUN@, drawn by `python3 scripts/plot_search.py FOLDER tt`.
+The figure above is run S7's tt run, drawn by `python3 scripts/plot_search.py FOLDER tt`.
 
 The full list of what is not met or not built yet, with reasons, is signoff/pending; `make pending`
 prints it and CI prints it at the end of every run. The design review table is doc/design_review.rst.
