@@ -110,7 +110,7 @@ transistor row, and the sleep and wake races") say so; they stay on signoff/pend
      - kompa_cell7 and kompa_cell7r take the Q-side pull-down's source from the row line WG; the header's
        WG drivers (WG = not WS, on VDD) raise it while WS is low and hold it at VSS in reset and sleep
      - `scripts/runblock benches/blocks/kompa_row_tb.sp C` for tt, ss_cold, ff_hot, sf_cold, fs_hot and
-       ss_hot (slow, 1.08 V, 85 C); the search bench at ss_cold (run S3)
+       ss_hot (slow, 1.08 V, 85 C); the search bench at ss_cold (README, run S7)
      - write_errors = 0 and search_errors = 0 at all six (the set 1.04 ns after WS falls at ss_cold,
        notes/kompa_cell7_set.md); the search at ss_cold: see the README
    * - D17 commands taken while SLEEP is high, and a fixed entry delay of about one clock period
@@ -157,7 +157,7 @@ transistor row, and the sleep and wake races") say so; they stay on signoff/pend
    * - D23 a flop that samples READY costs the first edge
      - no flop samples READY: READY and SLEEPB gate WE and SE ahead of the command registers (kompa_top),
        so the first edge after READY takes its command
-     - the search bench: SLEEP falls at 2 ns and the first edge, at 22 ns, writes (run S3); the wake bench
+     - the search bench: SLEEP falls at 2 ns and the first edge, at 22 ns, writes (README, run S7); the wake bench
        and wake_edge come with the next part
      - see the README (search_typical); the wake row itself is pending (D23)
 
