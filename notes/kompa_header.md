@@ -56,3 +56,10 @@ The sleep current is the whole block from VDD, settled, with VDDP held.
 The detector current is the always-on current with VDDP held, less that at VDDP = 0 V (the old
 detector drew 327 nA at 0.2 V and 1.9 uA at 0.4 V, ff_hot). The current into BUSY at ff_hot is gate
 leakage: the always-on current falls by 0.8 and 1.6 nA at the same time, so no crowbar path is open.
+
+## VDDP in a long sleep
+
+With the macro asleep, VDDP settles where the header's off current meets the periphery's leakage. A 200 us
+transient of the whole macro asleep at ff_hot (`scripts/runblock benches/blocks/kompa_vddp_sleep.sp
+ff_hot`, and a copy of it that starts VDDP at VDD instead of 0 V) ends at 29.6 mV from both starts, with
+0.93 uA drawn from VDD. The sleep bench's current window is to start VDDP there (design review D19).
