@@ -66,6 +66,11 @@ other ngspice runs on this machine's 8 cores. Wall times: tt 67.9 minutes, ss_co
 with trtol 20, which item 15 of notes/timestep_too_small.md took out after S4's hot corners stopped), at tt: the checker stopped the run at
 399.1 ns, after 20.1 minutes.
 
+C1, the clean-clone CI run of commit 0f25cd3 (`bash .ci/run` with CI=true, an empty HOME and no standard
+input, in a fresh clone with shared/ beside it): 19 tests passed, `signoff run` ended SIGNOFF OPEN with
+search_typical, search_corners and search_count met and the fault caught, in 89.1 minutes (pytest 3, the
+five search runs side by side 65, the fault's rerun 21).
+
 Block benches (`scripts/runblock benches/blocks/NAME_tb.sp CORNER`, each a few tens of seconds):
 
 | bench | what it shows | corners | result |
