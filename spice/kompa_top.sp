@@ -4,17 +4,20 @@
 * One supply, the port VDD, written VDDA inside this subcircuit: ngspice braces a node that is named like
 * a .param (the decks' corner parameter vdd) on an instance line of about 100 nodes or more, and the
 * header's and the core's instance lines are that long (notes/ngspice_long_instance_braces.md).
-* The array, the row write supplies WS and the always-on cells (kompa_header) sit on it; the periphery,
+* The array, the row write lines WS and WG and the always-on cells (kompa_header) sit on it; the periphery,
 * sense blocks included, on VDDP behind the header's PMOS.
 *
 * Inputs are sampled at CLK rising. D is counted (kompa_popcount) before the input register, so the count is
 * registered with the key and the parameter lines switch once (design review D2). The registers are the
 * kit's resettable flip-flops on VDDP, held in reset by RSTB while the clamps hold (design review D7).
+* WE and SE pass an AND with READY (kompa_timing) and SLEEPB (kompa_header) ahead of the command registers,
+* so an edge before READY or while SLEEP is high takes no command (design review D17, D23); BUSY tells the
+* header's sleep latch that a command taken earlier has not ended.
 * The test-mode sequencer is not built yet (third milestone): TEST is not read, and TDONE, TPASS and TFAIL
 * are tied low by always-on tie cells.
 
 .subckt kompa_top CLK WE SE VALID SLEEP TEST ADDR0 ADDR1 ADDR2 ADDR3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 HIT0 HIT1 HIT2 HIT3 HIT4 HIT5 HIT6 HIT7 HIT8 HIT9 HIT10 HIT11 HIT12 HIT13 HIT14 HIT15 HITANY HITADDR0 HITADDR1 HITADDR2 HITADDR3 TDONE TPASS TFAIL0 TFAIL1 TFAIL2 TFAIL3 VDDA VSS
-* always-on domain: sleep buffer, header, clamps, reset, WS drivers, output gating
+* always-on domain: sleep latch, header, clamps, reset, WS and WG drivers, output gating
 XHDR SLEEP BUSY VDDP SLP RSTB SLEEPB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 K0 K1 K2 K3 K4 K5 K6 K7 K8 K9 K10 K11 PSL0 PSL1 PSL2 PSL3 PSLB0 PSLB1 PSLB2 PSLB3 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BLP0 BLP1 BLP2 BLP3 BLPB0 BLPB1 BLPB2 BLPB3
 + WSD0 WSD1 WSD2 WSD3 WSD4 WSD5 WSD6 WSD7 WSD8 WSD9 WSD10 WSD11 WSD12 WSD13 WSD14 WSD15 WS0 WS1 WS2 WS3 WS4 WS5 WS6 WS7 WS8 WS9 WS10 WS11 WS12 WS13 WS14 WS15
 + WG0 WG1 WG2 WG3 WG4 WG5 WG6 WG7 WG8 WG9 WG10 WG11 WG12 WG13 WG14 WG15 H0 H1 H2 H3 H4 H5 H6 H7 H8 H9 H10 H11 H12 H13 H14 H15 HANY HA0 HA1 HA2 HA3 HIT0 HIT1 HIT2 HIT3 HIT4 HIT5 HIT6 HIT7 HIT8 HIT9 HIT10 HIT11 HIT12 HIT13 HIT14 HIT15 HITANY HITADDR0 HITADDR1 HITADDR2 HITADDR3 VDDA VSS kompa_header
