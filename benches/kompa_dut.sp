@@ -1,5 +1,6 @@
 * kompa_dut: the macro as every KOMPA-MATCH bench instantiates it: kompa_top and the levels above the leaf
-* blocks, fed from {vdd}, every input through a kit buffer, each output loaded by 10 fF. Included by the
+* blocks, fed from {vdd} by the source VDD, every input through a kit buffer fed by its own source VBUF (the
+* bench's drivers: their current is not the macro's), each output loaded by 10 fF. Included by the
 * bench decks; their sources drive the buffers' inputs (CLK, WE, ...), the macro's pins are NAME_PIN. The
 * buffers and the always-on domain start from the .ic lines that scripts/kompa_cases.py writes with the
 * array's contents.
@@ -7,29 +8,30 @@
 .include ../spice/kompa_core.sp
 .include ../spice/kompa_popcount.sp
 VDD VDD 0 {vdd}
+VBUF VBUF 0 {vdd}
 * inputs through kit buffers: a real source impedance and real edges at the pins
-XBCLK CLK_PIN CLK VDD 0 sg13g2_buf_2
-XBWE WE_PIN WE VDD 0 sg13g2_buf_1
-XBSE SE_PIN SE VDD 0 sg13g2_buf_1
-XBVALID VALID_PIN VALID VDD 0 sg13g2_buf_1
-XBSLEEP SLEEP_PIN SLEEP VDD 0 sg13g2_buf_1
-XBTEST TEST_PIN TEST VDD 0 sg13g2_buf_1
-XBADDR0 ADDR0_PIN ADDR0 VDD 0 sg13g2_buf_1
-XBADDR1 ADDR1_PIN ADDR1 VDD 0 sg13g2_buf_1
-XBADDR2 ADDR2_PIN ADDR2 VDD 0 sg13g2_buf_1
-XBADDR3 ADDR3_PIN ADDR3 VDD 0 sg13g2_buf_1
-XBD0 D0_PIN D0 VDD 0 sg13g2_buf_1
-XBD1 D1_PIN D1 VDD 0 sg13g2_buf_1
-XBD2 D2_PIN D2 VDD 0 sg13g2_buf_1
-XBD3 D3_PIN D3 VDD 0 sg13g2_buf_1
-XBD4 D4_PIN D4 VDD 0 sg13g2_buf_1
-XBD5 D5_PIN D5 VDD 0 sg13g2_buf_1
-XBD6 D6_PIN D6 VDD 0 sg13g2_buf_1
-XBD7 D7_PIN D7 VDD 0 sg13g2_buf_1
-XBD8 D8_PIN D8 VDD 0 sg13g2_buf_1
-XBD9 D9_PIN D9 VDD 0 sg13g2_buf_1
-XBD10 D10_PIN D10 VDD 0 sg13g2_buf_1
-XBD11 D11_PIN D11 VDD 0 sg13g2_buf_1
+XBCLK CLK_PIN CLK VBUF 0 sg13g2_buf_2
+XBWE WE_PIN WE VBUF 0 sg13g2_buf_1
+XBSE SE_PIN SE VBUF 0 sg13g2_buf_1
+XBVALID VALID_PIN VALID VBUF 0 sg13g2_buf_1
+XBSLEEP SLEEP_PIN SLEEP VBUF 0 sg13g2_buf_1
+XBTEST TEST_PIN TEST VBUF 0 sg13g2_buf_1
+XBADDR0 ADDR0_PIN ADDR0 VBUF 0 sg13g2_buf_1
+XBADDR1 ADDR1_PIN ADDR1 VBUF 0 sg13g2_buf_1
+XBADDR2 ADDR2_PIN ADDR2 VBUF 0 sg13g2_buf_1
+XBADDR3 ADDR3_PIN ADDR3 VBUF 0 sg13g2_buf_1
+XBD0 D0_PIN D0 VBUF 0 sg13g2_buf_1
+XBD1 D1_PIN D1 VBUF 0 sg13g2_buf_1
+XBD2 D2_PIN D2 VBUF 0 sg13g2_buf_1
+XBD3 D3_PIN D3 VBUF 0 sg13g2_buf_1
+XBD4 D4_PIN D4 VBUF 0 sg13g2_buf_1
+XBD5 D5_PIN D5 VBUF 0 sg13g2_buf_1
+XBD6 D6_PIN D6 VBUF 0 sg13g2_buf_1
+XBD7 D7_PIN D7 VBUF 0 sg13g2_buf_1
+XBD8 D8_PIN D8 VBUF 0 sg13g2_buf_1
+XBD9 D9_PIN D9 VBUF 0 sg13g2_buf_1
+XBD10 D10_PIN D10 VBUF 0 sg13g2_buf_1
+XBD11 D11_PIN D11 VBUF 0 sg13g2_buf_1
 XDUT CLK_PIN WE_PIN SE_PIN VALID_PIN SLEEP_PIN TEST_PIN ADDR0_PIN ADDR1_PIN ADDR2_PIN ADDR3_PIN D0_PIN D1_PIN D2_PIN D3_PIN D4_PIN D5_PIN D6_PIN D7_PIN D8_PIN D9_PIN D10_PIN D11_PIN HIT0 HIT1 HIT2 HIT3 HIT4 HIT5 HIT6 HIT7 HIT8 HIT9 HIT10 HIT11 HIT12 HIT13 HIT14 HIT15 HITANY HITADDR0 HITADDR1 HITADDR2 HITADDR3
 + TDONE TPASS TFAIL0 TFAIL1 TFAIL2 TFAIL3 VDD 0 kompa_top
 CLHIT0 HIT0 0 10f

@@ -137,55 +137,116 @@ def bench_search(info, t, cols, vdd):
 
 
 def bench_access(info, t, cols, vdd):
+    """Worst time from CLK's 50% to the last hit flag settled within 10% of its rail, over the searches; a
+    search whose flags are wrong at the reading instant never had valid flags and counts as the whole
+    period. t_hitaddr_ns is the same for HITANY and HITADDR."""
     clk = col(cols, "clk")
     errors = compare(info["cycles"], t, cols, vdd, verbose=True)
-    worst = 0.0
+    worst, worst_addr = 0.0, 0.0
     for c in info["cycles"]:
         if c["op"] != "S":
             continue
         t0 = clk_edge(t, clk, c["edge_ns"], vdd)
+        t_read = (c["edge_ns"] + SAMPLE_NS) * 1e-9
+        if compare([c], t, cols, vdd, verbose=False):
+            worst = max(worst, 20e-9)
+            continue
         for w in range(16):
-            s = settle_time(t, col(cols, f"hit{w}"), t0, (c["edge_ns"] + SAMPLE_NS) * 1e-9, vdd)
+            s = settle_time(t, col(cols, f"hit{w}"), t0, t_read, vdd)
             if s is None:
-                fail(f"HIT{w} has not settled by the end of the cycle at {c['edge_ns']} ns")
+                fail(f"HIT{w} has not settled by the reading of the cycle at {c['edge_ns']} ns")
             worst = max(worst, s - t0)
+        for n in ["hitany"] + [f"hitaddr{i}" for i in range(4)]:
+            s = settle_time(t, col(cols, n), t0, t_read, vdd)
+            if s is None:
+                fail(f"{n} has not settled by the reading of the cycle at {c['edge_ns']} ns")
+            worst_addr = max(worst_addr, s - t0)
     print(f"errors = {errors}")
     print(f"t_access_ns = {worst * 1e9:.4f}")
+    print(f"t_hitaddr_ns = {worst_addr * 1e9:.4f}")
+
+
+def cross(t, y, level, t_from, falling):
+    """First time after t_from at which y crosses level (falling or rising)."""
+    m = t >= t_from
+    tt, yy = t[m], y[m]
+    idx = np.nonzero((yy[:-1] > level) & (yy[1:] <= level))[0] if falling else \
+        np.nonzero((yy[:-1] < level) & (yy[1:] >= level))[0]
+    if len(idx) == 0:
+        return None
+    i = idx[0]
+    return float(np.interp(level, sorted([yy[i], yy[i + 1]]), [tt[i], tt[i + 1]] if yy[i] < yy[i + 1] else [tt[i + 1], tt[i]]))
 
 
 def bench_wake(info, t, cols, vdd):
-    t0 = info["t0_ns"] * 1e-9
-    t_wake = None
+    """t0 is SLEEP's 50% falling crossing at the pin; the figure runs to the last output settled within 10%
+    of its rail in the first search whose flags, HITANY and HITADDR are all right at the reading instant.
+    With no such search the figure is the end of the run (past the limit)."""
+    t0 = cross(t, col(cols, "sleep_pin"), vdd / 2, 0.0, falling=True)
+    if t0 is None:
+        fail("SLEEP never falls")
     names = [f"hit{w}" for w in range(16)] + ["hitany"] + [f"hitaddr{i}" for i in range(4)]
-    for k, c in enumerate(info["cycles"]):
+    t_wake = None
+    for c in info["cycles"]:
         if compare([c], t, cols, vdd, verbose=True) == 0:
             ends = [settle_time(t, col(cols, n), c["edge_ns"] * 1e-9, (c["edge_ns"] + SAMPLE_NS) * 1e-9, vdd)
                     for n in names]
             if any(e is None for e in ends):
-                fail("an output had not settled by the end of its cycle")
+                fail("an output had not settled by the reading of its cycle")
             t_wake = max(ends) - t0
             break
     if t_wake is None:
-        # no correct search in the run: the figure is the end of the run, past the limit
         t_wake = t[-1] - t0
+    vddp = col(cols, "xdut.vddp")
+    key = next((k for k in ("i(vdd)", "vdd#branch") if k in cols), None)
+    if key is None:
+        fail("out.txt has no column i(vdd)")
+    i_vdd = -cols[key]
+    m = (t >= t0) & (t <= t0 + 10e-9)
+    t_ready = cross(t, col(cols, "xdut.ready"), vdd / 2, t0, falling=False)
+    t_rstb = cross(t, col(cols, "xdut.rstb"), vdd / 2, t0, falling=False)
     print(f"t_wake_ns = {t_wake * 1e9:.4f}")
-    print(f"vddp_at_wake_mv = {at(t, col(cols, 'xdut.vddp'), info['t0_ns']) * 1e3:.2f}")
+    print(f"vddp_start_mv = {float(np.interp(t0, t, vddp)) * 1e3:.2f}")
+    print(f"vddp_10ns_mv = {float(np.interp(t0 + 10e-9, t, vddp)) * 1e3:.2f}")
+    print(f"i_ramp_peak_ma = {float(np.max(i_vdd[m])) * 1e3:.4f}")
+    ti, ii = t[m], i_vdd[m]
+    print(f"q_ramp_pc = {float(np.sum((ii[1:] + ii[:-1]) * np.diff(ti)) / 2) * 1e12:.3f}")
+    print(f"t_rstb_ns = {(t_rstb - t0) * 1e9 if t_rstb else -1:.4f}")
+    print(f"t_ready_ns = {(t_ready - t0) * 1e9 if t_ready else -1:.4f}")
 
 
 def bench_sleep(info, t, cols, vdd):
+    """readback_errors: after the wake, words not found alone at their own address, plus hits of the
+    same-count neighbour keys (specification); last_write_errors: the same for word 6, written at the edge
+    before SLEEP; flags_after_wake_errors: flags, HITANY and HITADDR bits high just before the first search
+    after the wake; outputs_in_sleep_errors: the same, read at eight instants of the sleep."""
     cycles, kw = info["cycles"], info["k_wake"]
-    stored = [c for c in cycles[kw + 1:]]
-    readback = compare(stored, t, cols, vdd, verbose=True)
-    late = cycles[kw + 1 + info["late_write_addr"]]
-    late_errors = compare([late], t, cols, vdd, verbose=False)
-    after_wake = compare([cycles[kw]], t, cols, vdd, verbose=False)
+    after = cycles[kw:]
+    readback, last = 0, 0
+    lw = info["last_write"]
+    for k, c in enumerate(after):
+        flags, anyhit, addr = read_outputs(t, cols, c["edge_ns"] + SAMPLE_NS, vdd)
+        word = k % 2 == 0                      # the cycles after the wake are pairs: word w, then its neighbour
+        wrong = int(flags != c["flags"] or anyhit != c["any"] or addr != c["addr"]) if word else bin(flags).count("1")
+        readback += wrong
+        if k // 2 == lw["addr"]:
+            last += wrong
+        print(f"{'word' if word else 'neighbour'} {k // 2:2d} key 0x{c['args'][0]:03X}: HIT 0x{flags:04X} any {anyhit}"
+              f" addr {addr:2d} | expected 0x{c['flags']:04X} {'ok' if not wrong else 'WRONG'}")
+    end = t[-1] * 1e9 - 0.5
+    q = sum(1 << b for b in range(12) if at(t, col(cols, f"xdut.xcore.xr6b{b}.q"), end) > vdd / 2)
+    p = sum(1 << j for j in range(4) if at(t, col(cols, f"xdut.xcore.xr6p{j}.q"), end) > vdd / 2)
+    print(f"word 6: preloaded 0x{lw['preloaded']:03X} code {lw['preloaded_code']}, written 0x{lw['written']:03X}"
+          f" code {bin(lw['written']).count('1')}, stored at the end 0x{q:03X} code {p}")
+    f, a, ad = read_outputs(t, cols, after[0]["edge_ns"] - 0.5, vdd)
+    after_wake = bin(f).count("1") + a + bin(ad).count("1")
     on, off = info["sleep_on_ns"], info["sleep_off_ns"]
     in_sleep = 0
     for when in np.linspace(on + 40, off - 5, 8):
         f, a, ad = read_outputs(t, cols, when, vdd)
         in_sleep += bin(f).count("1") + a + bin(ad).count("1")
     print(f"readback_errors = {readback}")
-    print(f"late_write_errors = {late_errors}")
+    print(f"last_write_errors = {last}")
     print(f"flags_after_wake_errors = {after_wake}")
     print(f"outputs_in_sleep_errors = {in_sleep}")
 

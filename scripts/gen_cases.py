@@ -57,18 +57,21 @@ def preloaded(words, valid=None):
 
 
 def access():
+    # One hit (a at word 0), several hits (b at words 1, 2 and 15, the farthest), none (a key of a's count
+    # with other data), then one and several again: every flag rises and falls at least once. Contents are
+    # preloaded; words 6 and 11 are empty. The first search is at the first edge after the wake.
     rng = random.Random(7001)
     a, b, c = 0x3A5, 0x5C3, 0x0F0
     words = [a, b, b] + [rng.randrange(1 << 12) for _ in range(12)] + [c]
-    words[15] = b  # several hits: words 1, 2 and 15 (the farthest)
+    words[15] = b
     valid = [True] * 16
     valid[6] = valid[11] = False
     for w in range(3, 15):
         while words[w] in (a, b, c):
             words[w] = rng.randrange(1 << 12)
     m, codes = preloaded(words, valid)
-    none_key = 0x3A6  # the count of a, other data: no hit
-    cycles = [("I",), ("S", a), ("S", b), ("S", none_key), ("S", a), ("S", b)]
+    none_key = 0x3A6
+    cycles = [("S", a), ("S", b), ("S", none_key), ("S", a), ("S", b)]
     stim = kc.stimulus(cycles, title="access: one hit, several hits, none; contents preloaded, seed 7001")
     stim += kc.initial_contents(words, codes)
     write("access", stim, {"bench": "access", "seed": 7001, "t_first_ns": kc.T_FIRST * 1e9,
@@ -76,43 +79,62 @@ def access():
 
 
 def power():
+    # 32 back-to-back searches at 50 MHz from the first edge after the wake: keys half stored words, half
+    # random; random contents, all valid. The window runs from the first search's edge to the edge after the
+    # last (32 periods).
     seed = 7002
     rng = random.Random(seed)
     words = [rng.randrange(1 << 12) for _ in range(16)]
     m, codes = preloaded(words)
     keys = [rng.choice(words) if rng.random() < 0.5 else rng.randrange(1 << 12) for _ in range(32)]
-    cycles = [("I",)] + [("S", k) for k in keys] + [("I",)]
+    cycles = [("S", k) for k in keys]
     stim = kc.stimulus(cycles, title=f"power: 32 back-to-back random searches, seed {seed}")
     stim += kc.initial_contents(words, codes)
     info = {"bench": "power", "seed": seed, "t_first_ns": kc.T_FIRST * 1e9,
-            "window_ns": [kc.edge_time(1) * 1e9, kc.edge_time(33) * 1e9],
+            "window_ns": [kc.edge_time(0) * 1e9, kc.edge_time(32) * 1e9],
             "cycles": cycle_info(cycles, kc.T_FIRST, m)}
     write("power", stim, info)
 
 
+WAKE_T0 = 4e-9   # SLEEP falls; the bench's switch holds VDDP at 0 V until 1 ns before
+
+
 def wake():
-    # The run starts from the stored contents and the asleep always-on domain, every other node at 0 V; SLEEP is high from the start,
-    # and the macro is asleep once the sleep latch has taken SLEEP (about 2.7 ns at ss_cold). The bench's
-    # switch holds VDDP at 0 V from 40 ns until 1 ns before SLEEP falls at t0 = 60 ns (a long sleep); the
-    # first edge is at t0 + 20 ns and every edge searches a stored word.
+    # The run starts asleep with every node of the periphery at 0 V (uic) and VDDP held at 0 V by the bench's
+    # switch until t0 - 1 ns, as after a long sleep (design review D11). SLEEP falls at t0 = 4 ns; the 50 MHz
+    # clock's first edge is at t0 + 20 ns and both edges search: the first hits word 5 alone (word 10 has the
+    # same count), the second word 12 alone. A first search that is wrong makes the figure the second's,
+    # past 40 ns.
     seed = 7003
     rng = random.Random(seed)
     words = [rng.randrange(1 << 12) for _ in range(16)]
-    words[5] = 0x6B1
+    words[5], words[10], words[12] = 0x6B1, 0x6B2, 0x0C3
+    for w in range(16):
+        while w not in (5, 10, 12) and words[w] in (0x6B1, 0x0C3):
+            words[w] = rng.randrange(1 << 12)
     m, codes = preloaded(words)
-    t0, t_first = 60e-9, 80e-9
-    cycles = [("S", 0x6B1)] * 3
-    stim = kc.stimulus(cycles, t_first=t_first, t_wake=t0, title="wake: SLEEP falls at 60 ns, edges from 80 ns")
+    t_first = WAKE_T0 + 20e-9
+    cycles = [("S", 0x6B1), ("S", 0x0C3)]
+    stim = kc.stimulus(cycles, t_first=t_first, t_wake=WAKE_T0,
+                       title="wake: SLEEP falls at 4 ns with VDDP and the periphery at 0 V; searches from 24 ns")
     stim += kc.initial_contents(words, codes)
-    write("wake", stim, {"bench": "wake", "seed": seed, "t0_ns": t0 * 1e9, "t_first_ns": t_first * 1e9,
-                         "vddp_release_ns": t0 * 1e9 - 1, "cycles": cycle_info(cycles, t_first, m)})
+    write("wake", stim, {"bench": "wake", "seed": seed, "t0_ns": WAKE_T0 * 1e9, "t_first_ns": t_first * 1e9,
+                         "cycles": cycle_info(cycles, t_first, m)})
+
+
+SLEEP_LEVEL_V = 0.0296   # VDDP's long-sleep level at ff_hot (benches/blocks/kompa_vddp_sleep.sp)
 
 
 def sleep():
-    # A search (flags set), then the last write, with SLEEP rising 0.2 ns after the edge that samples it
-    # (second review, case 1). Sleep of 2.06 us; the bench's switch empties VDDP from 100 to 300 ns (a long
-    # sleep); current over the last microsecond. After wake: an idle cycle (the flags must read 0), then
-    # every word is searched, and same-count neighbours of some, which must not hit.
+    # Design review D10, D17, D19, D7. A search sets a flag; edge N = 1 samples the last write (word 6 to the
+    # complement of its preload, design review D15) and SLEEP rises 0.2 ns after edge N. While SLEEP is high
+    # the clock runs and every edge presents a command: writes of other values to every address in turn and
+    # searches, all of which must be refused (the edge at which SLEEP falls is idle: that race is the
+    # wake_edge bench's). 2.06 us asleep; from 100 ns into it until the last microsecond
+    # the bench's switch holds VDDP at its long-sleep level (design review D19), then opens: the sleep current
+    # is the mean over that last microsecond. SLEEP falls 20 ns before an edge; the flags must read 0 just
+    # before that edge's search; then every word is searched alone and a same-count neighbour key of each
+    # (one 1 moved to a 0) must hit nothing.
     seed = 7004
     rng = random.Random(seed)
     words = []
@@ -120,38 +142,61 @@ def sleep():
         v = rng.randrange(1 << 12)
         if v not in words:
             words.append(v)
-    old6 = words[6]
-    new6 = old6 ^ 0xFFF
+    new6 = words[6] ^ 0xFFF
     while new6 in words:
         new6 = rng.randrange(1 << 12)
+    pre6 = new6 ^ 0xFFF
+    words[6] = pre6
     m, codes = preloaded(words)
-    k_wake = 105                                       # first edge after wake
-    t_sleep_on = kc.edge_time(1) + 0.2e-9
-    t_sleep_off = kc.edge_time(k_wake) - kc.PERIOD     # 20 ns before that edge
+    codes[6] = kc.popcount(new6) ^ kc.EMPTY           # D15: the preload differs from the write in all 16 bits
     final = list(words)
     final[6] = new6
+    sleep_edges = 103                                  # edges 2..104 fall inside SLEEP high
+    k_wake = 2 + sleep_edges                           # first edge after the wake
+    t_sleep_on = kc.edge_time(1) + 0.2e-9
+    t_sleep_off = kc.edge_time(k_wake) - kc.PERIOD
     neighbours = []
-    for v in final[:4]:
-        ones = [b for b in range(12) if v >> b & 1]
-        zeros = [b for b in range(12) if not v >> b & 1]
-        k = v ^ (1 << rng.choice(ones)) ^ (1 << rng.choice(zeros))
-        if k not in final:
-            neighbours.append(k)
-    cycles = [("S", words[2]), ("W", 6, new6, 1)] + [("I",)] * (k_wake - 2) + [("I",)]
-    cycles += [("S", v) for v in final] + [("S", k) for k in neighbours]
+    for v in final:
+        while True:
+            ones = [b for b in range(12) if v >> b & 1]
+            zeros = [b for b in range(12) if not v >> b & 1]
+            k = v ^ (1 << rng.choice(ones)) ^ (1 << rng.choice(zeros))
+            if k not in final:
+                break
+        neighbours.append(k)
+    refused = []
+    for i in range(sleep_edges - 1):
+        if i % 2 == 0:
+            a = (i // 2) % 16
+            refused.append(("W", a, final[a] ^ 0xFFF, 1))
+        else:
+            refused.append(("S", final[(i // 2) % 16]))
+    refused.append(("I",))                             # the edge at which SLEEP falls: left to wake_edge
+    after = []
+    for v, k in zip(final, neighbours):
+        after += [("S", v), ("S", k)]
+    cycles = [("S", words[2]), ("W", 6, new6, 1)] + refused + after
+    window = [t_sleep_off - 1000e-9, t_sleep_off]
     stim = kc.stimulus(cycles, sleep=[(t_sleep_on, 1), (t_sleep_off, 0)],
-                       clock_off=(kc.edge_time(2) - 1e-9, t_sleep_off),
-                       guard=[(0.0, 130e-9), (t_sleep_off - 1e-9, 2620e-9)],  # to the end of the deck's run
-                       title=f"sleep: last write at the edge before SLEEP, 2.06 us asleep with the clock stopped, readback, seed {seed}")
+                       guard=[(0.0, kc.edge_time(2) + 20e-9), (t_sleep_off - 1e-9, kc.edge_time(len(cycles)))],
+                       title=f"sleep: the last write at the edge before SLEEP, 2.06 us asleep with the clock and commands running, read-back, seed {seed}")
     stim += kc.initial_contents(words, codes)
+    # expected: the model runs the search and the write, skips the refused commands (the flags are 0 in
+    # sleep and after the wake until the first search), then the read-back
+    info_cycles = cycle_info(cycles[:2], kc.T_FIRST, m)
+    for k, c in enumerate(refused):
+        info_cycles.append({"op": c[0], "args": list(c[1:]), "edge_ns": kc.edge_time(2 + k) * 1e9,
+                            "flags": 0, "any": 0, "addr": 0, "refused": True})
+    m.flags = 0
+    for k, (c, e) in enumerate(zip(after, kc.expected(after, m))):
+        info_cycles.append({"op": c[0], "args": list(c[1:]), "edge_ns": kc.edge_time(k_wake + k) * 1e9,
+                            "flags": e[0], "any": e[1], "addr": e[2]})
     info = {"bench": "sleep", "seed": seed, "t_first_ns": kc.T_FIRST * 1e9,
             "sleep_on_ns": t_sleep_on * 1e9, "sleep_off_ns": t_sleep_off * 1e9,
-            "vddp_switch_ns": [100.0, 300.0], "window_ns": [t_sleep_off * 1e9 - 1000, t_sleep_off * 1e9],
-            "k_wake": k_wake, "late_write_addr": 6, "neighbours": len(neighbours),
-            "cycles": cycle_info(cycles, kc.T_FIRST, m)}
-    # in sleep the flags go to 0; the model's flags hold from before: the post-wake idle must read 0
-    for c in info["cycles"][2:k_wake + 1]:
-        c["flags"], c["any"], c["addr"] = 0, 0, 0
+            "vddp_hold_ns": [t_sleep_on * 1e9 + 100, window[0] * 1e9], "vddp_level_v": SLEEP_LEVEL_V,
+            "window_ns": [window[0] * 1e9, window[1] * 1e9], "k_wake": k_wake,
+            "last_write": {"addr": 6, "preloaded": pre6, "preloaded_code": codes[6], "written": new6},
+            "cycles": info_cycles}
     write("sleep", stim, info)
 
 

@@ -1,23 +1,23 @@
 * access: one hit, several hits, none; contents preloaded, seed 7001: written by scripts/gen_cases.py (generated; do not edit, run make cases)
 VCLK CLK 0 pulse(0 {vdd} 21.950n 0.1n 0.1n 9.9n 20n)
 VWE WE 0 pwl(0.0000n 0)
-VSE SE 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd})
+VSE SE 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd})
 VVALID VALID 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd})
 VADDR0 ADDR0 0 pwl(0.0000n 0)
 VADDR1 ADDR1 0 pwl(0.0000n 0)
 VADDR2 ADDR2 0 pwl(0.0000n 0)
 VADDR3 ADDR3 0 pwl(0.0000n 0)
-VD0 D0 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 78.8000n {vdd} 78.9000n 0 98.8000n 0 98.9000n {vdd})
-VD1 D1 0 pwl(0.0000n 0 58.8000n 0 58.9000n {vdd} 98.8000n {vdd} 98.9000n 0 118.8000n 0 118.9000n {vdd})
-VD2 D2 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 58.8000n {vdd} 58.9000n 0 78.8000n 0 78.9000n {vdd} 118.8000n {vdd} 118.9000n 0)
+VD0 D0 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 58.8000n {vdd} 58.9000n 0 78.8000n 0 78.9000n {vdd})
+VD1 D1 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 78.8000n {vdd} 78.9000n 0 98.8000n 0 98.9000n {vdd})
+VD2 D2 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 38.8000n {vdd} 38.9000n 0 58.8000n 0 58.9000n {vdd} 98.8000n {vdd} 98.9000n 0)
 VD3 D3 0 pwl(0.0000n 0)
 VD4 D4 0 pwl(0.0000n 0)
-VD5 D5 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 58.8000n {vdd} 58.9000n 0 78.8000n 0 78.9000n {vdd} 118.8000n {vdd} 118.9000n 0)
-VD6 D6 0 pwl(0.0000n 0 58.8000n 0 58.9000n {vdd} 78.8000n {vdd} 78.9000n 0 118.8000n 0 118.9000n {vdd})
-VD7 D7 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd})
-VD8 D8 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd})
-VD9 D9 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 58.8000n {vdd} 58.9000n 0 78.8000n 0 78.9000n {vdd} 118.8000n {vdd} 118.9000n 0)
-VD10 D10 0 pwl(0.0000n 0 58.8000n 0 58.9000n {vdd} 78.8000n {vdd} 78.9000n 0 118.8000n 0 118.9000n {vdd})
+VD5 D5 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 38.8000n {vdd} 38.9000n 0 58.8000n 0 58.9000n {vdd} 98.8000n {vdd} 98.9000n 0)
+VD6 D6 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 58.8000n {vdd} 58.9000n 0 98.8000n 0 98.9000n {vdd})
+VD7 D7 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd})
+VD8 D8 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd})
+VD9 D9 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 38.8000n {vdd} 38.9000n 0 58.8000n 0 58.9000n {vdd} 98.8000n {vdd} 98.9000n 0)
+VD10 D10 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 58.8000n {vdd} 58.9000n 0 98.8000n 0 98.9000n {vdd})
 VD11 D11 0 pwl(0.0000n 0)
 VSLEEP SLEEP 0 pwl(0.0000n {vdd} 2.0000n {vdd} 2.1000n 0)
 VTEST TEST 0 0

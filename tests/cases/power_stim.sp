@@ -1,24 +1,24 @@
 * power: 32 back-to-back random searches, seed 7002: written by scripts/gen_cases.py (generated; do not edit, run make cases)
 VCLK CLK 0 pulse(0 {vdd} 21.950n 0.1n 0.1n 9.9n 20n)
 VWE WE 0 pwl(0.0000n 0)
-VSE SE 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 678.8000n {vdd} 678.9000n 0)
+VSE SE 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd})
 VVALID VALID 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd})
 VADDR0 ADDR0 0 pwl(0.0000n 0)
 VADDR1 ADDR1 0 pwl(0.0000n 0)
 VADDR2 ADDR2 0 pwl(0.0000n 0)
 VADDR3 ADDR3 0 pwl(0.0000n 0)
-VD0 D0 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 58.8000n {vdd} 58.9000n 0 118.8000n 0 118.9000n {vdd} 198.8000n {vdd} 198.9000n 0 238.8000n 0 238.9000n {vdd} 258.8000n {vdd} 258.9000n 0 278.8000n 0 278.9000n {vdd} 298.8000n {vdd} 298.9000n 0 318.8000n 0 318.9000n {vdd} 338.8000n {vdd} 338.9000n 0 378.8000n 0 378.9000n {vdd} 458.8000n {vdd} 458.9000n 0 478.8000n 0 478.9000n {vdd} 518.8000n {vdd} 518.9000n 0 658.8000n 0 658.9000n {vdd} 678.8000n {vdd} 678.9000n 0)
-VD1 D1 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 98.8000n {vdd} 98.9000n 0 118.8000n 0 118.9000n {vdd} 198.8000n {vdd} 198.9000n 0 278.8000n 0 278.9000n {vdd} 398.8000n {vdd} 398.9000n 0 418.8000n 0 418.9000n {vdd} 438.8000n {vdd} 438.9000n 0 518.8000n 0 518.9000n {vdd} 578.8000n {vdd} 578.9000n 0 598.8000n 0 598.9000n {vdd} 618.8000n {vdd} 618.9000n 0 658.8000n 0 658.9000n {vdd} 678.8000n {vdd} 678.9000n 0)
-VD2 D2 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 98.8000n {vdd} 98.9000n 0 118.8000n 0 118.9000n {vdd} 238.8000n {vdd} 238.9000n 0 258.8000n 0 258.9000n {vdd} 298.8000n {vdd} 298.9000n 0 318.8000n 0 318.9000n {vdd} 358.8000n {vdd} 358.9000n 0 378.8000n 0 378.9000n {vdd} 398.8000n {vdd} 398.9000n 0 478.8000n 0 478.9000n {vdd} 598.8000n {vdd} 598.9000n 0 658.8000n 0 658.9000n {vdd} 678.8000n {vdd} 678.9000n 0)
-VD3 D3 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 58.8000n {vdd} 58.9000n 0 118.8000n 0 118.9000n {vdd} 178.8000n {vdd} 178.9000n 0 238.8000n 0 238.9000n {vdd} 258.8000n {vdd} 258.9000n 0 318.8000n 0 318.9000n {vdd} 358.8000n {vdd} 358.9000n 0 398.8000n 0 398.9000n {vdd} 458.8000n {vdd} 458.9000n 0 498.8000n 0 498.9000n {vdd} 558.8000n {vdd} 558.9000n 0 578.8000n 0 578.9000n {vdd} 598.8000n {vdd} 598.9000n 0 658.8000n 0 658.9000n {vdd} 678.8000n {vdd} 678.9000n 0)
-VD4 D4 0 pwl(0.0000n 0 58.8000n 0 58.9000n {vdd} 78.8000n {vdd} 78.9000n 0 98.8000n 0 98.9000n {vdd} 138.8000n {vdd} 138.9000n 0 198.8000n 0 198.9000n {vdd} 278.8000n {vdd} 278.9000n 0 298.8000n 0 298.9000n {vdd} 338.8000n {vdd} 338.9000n 0 358.8000n 0 358.9000n {vdd} 378.8000n {vdd} 378.9000n 0 398.8000n 0 398.9000n {vdd} 418.8000n {vdd} 418.9000n 0 438.8000n 0 438.9000n {vdd} 478.8000n {vdd} 478.9000n 0 498.8000n 0 498.9000n {vdd} 558.8000n {vdd} 558.9000n 0 598.8000n 0 598.9000n {vdd} 658.8000n {vdd} 658.9000n 0)
-VD5 D5 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 98.8000n {vdd} 98.9000n 0 138.8000n 0 138.9000n {vdd} 158.8000n {vdd} 158.9000n 0 178.8000n 0 178.9000n {vdd} 278.8000n {vdd} 278.9000n 0 318.8000n 0 318.9000n {vdd} 338.8000n {vdd} 338.9000n 0 378.8000n 0 378.9000n {vdd} 418.8000n {vdd} 418.9000n 0 438.8000n 0 438.9000n {vdd} 458.8000n {vdd} 458.9000n 0 478.8000n 0 478.9000n {vdd} 498.8000n {vdd} 498.9000n 0 518.8000n 0 518.9000n {vdd} 538.8000n {vdd} 538.9000n 0 578.8000n 0 578.9000n {vdd} 598.8000n {vdd} 598.9000n 0 658.8000n 0 658.9000n {vdd} 678.8000n {vdd} 678.9000n 0)
-VD6 D6 0 pwl(0.0000n 0 58.8000n 0 58.9000n {vdd} 78.8000n {vdd} 78.9000n 0 98.8000n 0 98.9000n {vdd} 118.8000n {vdd} 118.9000n 0 158.8000n 0 158.9000n {vdd} 178.8000n {vdd} 178.9000n 0 238.8000n 0 238.9000n {vdd} 258.8000n {vdd} 258.9000n 0 318.8000n 0 318.9000n {vdd} 358.8000n {vdd} 358.9000n 0 378.8000n 0 378.9000n {vdd} 498.8000n {vdd} 498.9000n 0 518.8000n 0 518.9000n {vdd} 598.8000n {vdd} 598.9000n 0 618.8000n 0 618.9000n {vdd} 658.8000n {vdd} 658.9000n 0)
-VD7 D7 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 58.8000n {vdd} 58.9000n 0 118.8000n 0 118.9000n {vdd} 158.8000n {vdd} 158.9000n 0 238.8000n 0 238.9000n {vdd} 258.8000n {vdd} 258.9000n 0 278.8000n 0 278.9000n {vdd} 298.8000n {vdd} 298.9000n 0 378.8000n 0 378.9000n {vdd} 418.8000n {vdd} 418.9000n 0 438.8000n 0 438.9000n {vdd} 478.8000n {vdd} 478.9000n 0 538.8000n 0 538.9000n {vdd} 558.8000n {vdd} 558.9000n 0 618.8000n 0 618.9000n {vdd} 658.8000n {vdd} 658.9000n 0)
-VD8 D8 0 pwl(0.0000n 0 78.8000n 0 78.9000n {vdd} 98.8000n {vdd} 98.9000n 0 118.8000n 0 118.9000n {vdd} 138.8000n {vdd} 138.9000n 0 278.8000n 0 278.9000n {vdd} 298.8000n {vdd} 298.9000n 0 338.8000n 0 338.9000n {vdd} 358.8000n {vdd} 358.9000n 0 378.8000n 0 378.9000n {vdd} 398.8000n {vdd} 398.9000n 0 418.8000n 0 418.9000n {vdd} 438.8000n {vdd} 438.9000n 0 478.8000n 0 478.9000n {vdd} 498.8000n {vdd} 498.9000n 0 538.8000n 0 538.9000n {vdd} 578.8000n {vdd} 578.9000n 0)
-VD9 D9 0 pwl(0.0000n 0 118.8000n 0 118.9000n {vdd} 138.8000n {vdd} 138.9000n 0 298.8000n 0 298.9000n {vdd} 338.8000n {vdd} 338.9000n 0 358.8000n 0 358.9000n {vdd} 378.8000n {vdd} 378.9000n 0 478.8000n 0 478.9000n {vdd} 538.8000n {vdd} 538.9000n 0 558.8000n 0 558.9000n {vdd} 578.8000n {vdd} 578.9000n 0 598.8000n 0 598.9000n {vdd} 618.8000n {vdd} 618.9000n 0 658.8000n 0 658.9000n {vdd} 678.8000n {vdd} 678.9000n 0)
-VD10 D10 0 pwl(0.0000n 0 78.8000n 0 78.9000n {vdd} 118.8000n {vdd} 118.9000n 0 178.8000n 0 178.9000n {vdd} 198.8000n {vdd} 198.9000n 0 338.8000n 0 338.9000n {vdd} 358.8000n {vdd} 358.9000n 0 498.8000n 0 498.9000n {vdd} 518.8000n {vdd} 518.9000n 0 578.8000n 0 578.9000n {vdd} 598.8000n {vdd} 598.9000n 0 658.8000n 0 658.9000n {vdd} 678.8000n {vdd} 678.9000n 0)
-VD11 D11 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 58.8000n {vdd} 58.9000n 0 98.8000n 0 98.9000n {vdd} 318.8000n {vdd} 318.9000n 0 358.8000n 0 358.9000n {vdd} 418.8000n {vdd} 418.9000n 0 438.8000n 0 438.9000n {vdd} 458.8000n {vdd} 458.9000n 0 478.8000n 0 478.9000n {vdd} 538.8000n {vdd} 538.9000n 0 578.8000n 0 578.9000n {vdd} 618.8000n {vdd} 618.9000n 0 658.8000n 0 658.9000n {vdd} 678.8000n {vdd} 678.9000n 0)
+VD0 D0 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 38.8000n {vdd} 38.9000n 0 98.8000n 0 98.9000n {vdd} 178.8000n {vdd} 178.9000n 0 218.8000n 0 218.9000n {vdd} 238.8000n {vdd} 238.9000n 0 258.8000n 0 258.9000n {vdd} 278.8000n {vdd} 278.9000n 0 298.8000n 0 298.9000n {vdd} 318.8000n {vdd} 318.9000n 0 358.8000n 0 358.9000n {vdd} 438.8000n {vdd} 438.9000n 0 458.8000n 0 458.9000n {vdd} 498.8000n {vdd} 498.9000n 0 638.8000n 0 638.9000n {vdd})
+VD1 D1 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 78.8000n {vdd} 78.9000n 0 98.8000n 0 98.9000n {vdd} 178.8000n {vdd} 178.9000n 0 258.8000n 0 258.9000n {vdd} 378.8000n {vdd} 378.9000n 0 398.8000n 0 398.9000n {vdd} 418.8000n {vdd} 418.9000n 0 498.8000n 0 498.9000n {vdd} 558.8000n {vdd} 558.9000n 0 578.8000n 0 578.9000n {vdd} 598.8000n {vdd} 598.9000n 0 638.8000n 0 638.9000n {vdd})
+VD2 D2 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 78.8000n {vdd} 78.9000n 0 98.8000n 0 98.9000n {vdd} 218.8000n {vdd} 218.9000n 0 238.8000n 0 238.9000n {vdd} 278.8000n {vdd} 278.9000n 0 298.8000n 0 298.9000n {vdd} 338.8000n {vdd} 338.9000n 0 358.8000n 0 358.9000n {vdd} 378.8000n {vdd} 378.9000n 0 458.8000n 0 458.9000n {vdd} 578.8000n {vdd} 578.9000n 0 638.8000n 0 638.9000n {vdd})
+VD3 D3 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 38.8000n {vdd} 38.9000n 0 98.8000n 0 98.9000n {vdd} 158.8000n {vdd} 158.9000n 0 218.8000n 0 218.9000n {vdd} 238.8000n {vdd} 238.9000n 0 298.8000n 0 298.9000n {vdd} 338.8000n {vdd} 338.9000n 0 378.8000n 0 378.9000n {vdd} 438.8000n {vdd} 438.9000n 0 478.8000n 0 478.9000n {vdd} 538.8000n {vdd} 538.9000n 0 558.8000n 0 558.9000n {vdd} 578.8000n {vdd} 578.9000n 0 638.8000n 0 638.9000n {vdd})
+VD4 D4 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 58.8000n {vdd} 58.9000n 0 78.8000n 0 78.9000n {vdd} 118.8000n {vdd} 118.9000n 0 178.8000n 0 178.9000n {vdd} 258.8000n {vdd} 258.9000n 0 278.8000n 0 278.9000n {vdd} 318.8000n {vdd} 318.9000n 0 338.8000n 0 338.9000n {vdd} 358.8000n {vdd} 358.9000n 0 378.8000n 0 378.9000n {vdd} 398.8000n {vdd} 398.9000n 0 418.8000n 0 418.9000n {vdd} 458.8000n {vdd} 458.9000n 0 478.8000n 0 478.9000n {vdd} 538.8000n {vdd} 538.9000n 0 578.8000n 0 578.9000n {vdd} 638.8000n {vdd} 638.9000n 0)
+VD5 D5 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 78.8000n {vdd} 78.9000n 0 118.8000n 0 118.9000n {vdd} 138.8000n {vdd} 138.9000n 0 158.8000n 0 158.9000n {vdd} 258.8000n {vdd} 258.9000n 0 298.8000n 0 298.9000n {vdd} 318.8000n {vdd} 318.9000n 0 358.8000n 0 358.9000n {vdd} 398.8000n {vdd} 398.9000n 0 418.8000n 0 418.9000n {vdd} 438.8000n {vdd} 438.9000n 0 458.8000n 0 458.9000n {vdd} 478.8000n {vdd} 478.9000n 0 498.8000n 0 498.9000n {vdd} 518.8000n {vdd} 518.9000n 0 558.8000n 0 558.9000n {vdd} 578.8000n {vdd} 578.9000n 0 638.8000n 0 638.9000n {vdd})
+VD6 D6 0 pwl(0.0000n 0 38.8000n 0 38.9000n {vdd} 58.8000n {vdd} 58.9000n 0 78.8000n 0 78.9000n {vdd} 98.8000n {vdd} 98.9000n 0 138.8000n 0 138.9000n {vdd} 158.8000n {vdd} 158.9000n 0 218.8000n 0 218.9000n {vdd} 238.8000n {vdd} 238.9000n 0 298.8000n 0 298.9000n {vdd} 338.8000n {vdd} 338.9000n 0 358.8000n 0 358.9000n {vdd} 478.8000n {vdd} 478.9000n 0 498.8000n 0 498.9000n {vdd} 578.8000n {vdd} 578.9000n 0 598.8000n 0 598.9000n {vdd} 638.8000n {vdd} 638.9000n 0)
+VD7 D7 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 38.8000n {vdd} 38.9000n 0 98.8000n 0 98.9000n {vdd} 138.8000n {vdd} 138.9000n 0 218.8000n 0 218.9000n {vdd} 238.8000n {vdd} 238.9000n 0 258.8000n 0 258.9000n {vdd} 278.8000n {vdd} 278.9000n 0 358.8000n 0 358.9000n {vdd} 398.8000n {vdd} 398.9000n 0 418.8000n 0 418.9000n {vdd} 458.8000n {vdd} 458.9000n 0 518.8000n 0 518.9000n {vdd} 538.8000n {vdd} 538.9000n 0 598.8000n 0 598.9000n {vdd} 638.8000n {vdd} 638.9000n 0)
+VD8 D8 0 pwl(0.0000n 0 58.8000n 0 58.9000n {vdd} 78.8000n {vdd} 78.9000n 0 98.8000n 0 98.9000n {vdd} 118.8000n {vdd} 118.9000n 0 258.8000n 0 258.9000n {vdd} 278.8000n {vdd} 278.9000n 0 318.8000n 0 318.9000n {vdd} 338.8000n {vdd} 338.9000n 0 358.8000n 0 358.9000n {vdd} 378.8000n {vdd} 378.9000n 0 398.8000n 0 398.9000n {vdd} 418.8000n {vdd} 418.9000n 0 458.8000n 0 458.9000n {vdd} 478.8000n {vdd} 478.9000n 0 518.8000n 0 518.9000n {vdd} 558.8000n {vdd} 558.9000n 0)
+VD9 D9 0 pwl(0.0000n 0 98.8000n 0 98.9000n {vdd} 118.8000n {vdd} 118.9000n 0 278.8000n 0 278.9000n {vdd} 318.8000n {vdd} 318.9000n 0 338.8000n 0 338.9000n {vdd} 358.8000n {vdd} 358.9000n 0 458.8000n 0 458.9000n {vdd} 518.8000n {vdd} 518.9000n 0 538.8000n 0 538.9000n {vdd} 558.8000n {vdd} 558.9000n 0 578.8000n 0 578.9000n {vdd} 598.8000n {vdd} 598.9000n 0 638.8000n 0 638.9000n {vdd})
+VD10 D10 0 pwl(0.0000n 0 58.8000n 0 58.9000n {vdd} 98.8000n {vdd} 98.9000n 0 158.8000n 0 158.9000n {vdd} 178.8000n {vdd} 178.9000n 0 318.8000n 0 318.9000n {vdd} 338.8000n {vdd} 338.9000n 0 478.8000n 0 478.9000n {vdd} 498.8000n {vdd} 498.9000n 0 558.8000n 0 558.9000n {vdd} 578.8000n {vdd} 578.9000n 0 638.8000n 0 638.9000n {vdd})
+VD11 D11 0 pwl(0.0000n 0 18.8000n 0 18.9000n {vdd} 38.8000n {vdd} 38.9000n 0 78.8000n 0 78.9000n {vdd} 298.8000n {vdd} 298.9000n 0 338.8000n 0 338.9000n {vdd} 398.8000n {vdd} 398.9000n 0 418.8000n 0 418.9000n {vdd} 438.8000n {vdd} 438.9000n 0 458.8000n 0 458.9000n {vdd} 518.8000n {vdd} 518.9000n 0 558.8000n 0 558.9000n {vdd} 598.8000n {vdd} 598.9000n 0 638.8000n 0 638.9000n {vdd})
 VSLEEP SLEEP 0 pwl(0.0000n {vdd} 2.0000n {vdd} 2.1000n 0)
 VTEST TEST 0 0
 .ic v(xdut.xcore.xr0b0.q)=0 v(xdut.xcore.xr0b0.qb)=1.0 v(xdut.xcore.xr0b1.q)=0 v(xdut.xcore.xr0b1.qb)=1.0 v(xdut.xcore.xr0b2.q)=0 v(xdut.xcore.xr0b2.qb)=1.0 v(xdut.xcore.xr0b3.q)=0 v(xdut.xcore.xr0b3.qb)=1.0

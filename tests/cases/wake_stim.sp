@@ -1,25 +1,25 @@
-* wake: SLEEP falls at 60 ns, edges from 80 ns: written by scripts/gen_cases.py (generated; do not edit, run make cases)
-VCLK CLK 0 pulse(0 {vdd} 79.950n 0.1n 0.1n 9.9n 20n)
+* wake: SLEEP falls at 4 ns with VDDP and the periphery at 0 V; searches from 24 ns: written by scripts/gen_cases.py (generated; do not edit, run make cases)
+VCLK CLK 0 pulse(0 {vdd} 23.950n 0.1n 0.1n 9.9n 20n)
 VWE WE 0 pwl(0.0000n 0)
-VSE SE 0 pwl(0.0000n 0 76.8000n 0 76.9000n {vdd})
-VVALID VALID 0 pwl(0.0000n 0 76.8000n 0 76.9000n {vdd})
+VSE SE 0 pwl(0.0000n 0 20.8000n 0 20.9000n {vdd})
+VVALID VALID 0 pwl(0.0000n 0 20.8000n 0 20.9000n {vdd})
 VADDR0 ADDR0 0 pwl(0.0000n 0)
 VADDR1 ADDR1 0 pwl(0.0000n 0)
 VADDR2 ADDR2 0 pwl(0.0000n 0)
 VADDR3 ADDR3 0 pwl(0.0000n 0)
-VD0 D0 0 pwl(0.0000n 0 76.8000n 0 76.9000n {vdd})
-VD1 D1 0 pwl(0.0000n 0)
+VD0 D0 0 pwl(0.0000n 0 20.8000n 0 20.9000n {vdd})
+VD1 D1 0 pwl(0.0000n 0 40.8000n 0 40.9000n {vdd})
 VD2 D2 0 pwl(0.0000n 0)
 VD3 D3 0 pwl(0.0000n 0)
-VD4 D4 0 pwl(0.0000n 0 76.8000n 0 76.9000n {vdd})
-VD5 D5 0 pwl(0.0000n 0 76.8000n 0 76.9000n {vdd})
-VD6 D6 0 pwl(0.0000n 0)
-VD7 D7 0 pwl(0.0000n 0 76.8000n 0 76.9000n {vdd})
+VD4 D4 0 pwl(0.0000n 0 20.8000n 0 20.9000n {vdd} 40.8000n {vdd} 40.9000n 0)
+VD5 D5 0 pwl(0.0000n 0 20.8000n 0 20.9000n {vdd} 40.8000n {vdd} 40.9000n 0)
+VD6 D6 0 pwl(0.0000n 0 40.8000n 0 40.9000n {vdd})
+VD7 D7 0 pwl(0.0000n 0 20.8000n 0 20.9000n {vdd})
 VD8 D8 0 pwl(0.0000n 0)
-VD9 D9 0 pwl(0.0000n 0 76.8000n 0 76.9000n {vdd})
-VD10 D10 0 pwl(0.0000n 0 76.8000n 0 76.9000n {vdd})
+VD9 D9 0 pwl(0.0000n 0 20.8000n 0 20.9000n {vdd} 40.8000n {vdd} 40.9000n 0)
+VD10 D10 0 pwl(0.0000n 0 20.8000n 0 20.9000n {vdd} 40.8000n {vdd} 40.9000n 0)
 VD11 D11 0 pwl(0.0000n 0)
-VSLEEP SLEEP 0 pwl(0.0000n {vdd} 60.0000n {vdd} 60.1000n 0)
+VSLEEP SLEEP 0 pwl(0.0000n {vdd} 4.0000n {vdd} 4.1000n 0)
 VTEST TEST 0 0
 .ic v(xdut.xcore.xr0b0.q)=0 v(xdut.xcore.xr0b0.qb)=1.0 v(xdut.xcore.xr0b1.q)=1.0 v(xdut.xcore.xr0b1.qb)=0 v(xdut.xcore.xr0b2.q)=1.0 v(xdut.xcore.xr0b2.qb)=0 v(xdut.xcore.xr0b3.q)=1.0 v(xdut.xcore.xr0b3.qb)=0
 .ic v(xdut.xcore.xr0b4.q)=1.0 v(xdut.xcore.xr0b4.qb)=0 v(xdut.xcore.xr0b5.q)=1.0 v(xdut.xcore.xr0b5.qb)=0 v(xdut.xcore.xr0b6.q)=1.0 v(xdut.xcore.xr0b6.qb)=0 v(xdut.xcore.xr0b7.q)=1.0 v(xdut.xcore.xr0b7.qb)=0
@@ -61,18 +61,18 @@ VTEST TEST 0 0
 .ic v(xdut.xcore.xr9b4.q)=0 v(xdut.xcore.xr9b4.qb)=1.0 v(xdut.xcore.xr9b5.q)=0 v(xdut.xcore.xr9b5.qb)=1.0 v(xdut.xcore.xr9b6.q)=0 v(xdut.xcore.xr9b6.qb)=1.0 v(xdut.xcore.xr9b7.q)=0 v(xdut.xcore.xr9b7.qb)=1.0
 .ic v(xdut.xcore.xr9b8.q)=1.0 v(xdut.xcore.xr9b8.qb)=0 v(xdut.xcore.xr9b9.q)=1.0 v(xdut.xcore.xr9b9.qb)=0 v(xdut.xcore.xr9b10.q)=0 v(xdut.xcore.xr9b10.qb)=1.0 v(xdut.xcore.xr9b11.q)=0 v(xdut.xcore.xr9b11.qb)=1.0
 .ic v(xdut.xcore.xr9p0.q)=0 v(xdut.xcore.xr9p0.qb)=1.0 v(xdut.xcore.xr9p1.q)=1.0 v(xdut.xcore.xr9p1.qb)=0 v(xdut.xcore.xr9p2.q)=1.0 v(xdut.xcore.xr9p2.qb)=0 v(xdut.xcore.xr9p3.q)=0 v(xdut.xcore.xr9p3.qb)=1.0
-.ic v(xdut.xcore.xr10b0.q)=1.0 v(xdut.xcore.xr10b0.qb)=0 v(xdut.xcore.xr10b1.q)=0 v(xdut.xcore.xr10b1.qb)=1.0 v(xdut.xcore.xr10b2.q)=1.0 v(xdut.xcore.xr10b2.qb)=0 v(xdut.xcore.xr10b3.q)=0 v(xdut.xcore.xr10b3.qb)=1.0
-.ic v(xdut.xcore.xr10b4.q)=0 v(xdut.xcore.xr10b4.qb)=1.0 v(xdut.xcore.xr10b5.q)=0 v(xdut.xcore.xr10b5.qb)=1.0 v(xdut.xcore.xr10b6.q)=0 v(xdut.xcore.xr10b6.qb)=1.0 v(xdut.xcore.xr10b7.q)=0 v(xdut.xcore.xr10b7.qb)=1.0
-.ic v(xdut.xcore.xr10b8.q)=0 v(xdut.xcore.xr10b8.qb)=1.0 v(xdut.xcore.xr10b9.q)=0 v(xdut.xcore.xr10b9.qb)=1.0 v(xdut.xcore.xr10b10.q)=0 v(xdut.xcore.xr10b10.qb)=1.0 v(xdut.xcore.xr10b11.q)=1.0 v(xdut.xcore.xr10b11.qb)=0
-.ic v(xdut.xcore.xr10p0.q)=1.0 v(xdut.xcore.xr10p0.qb)=0 v(xdut.xcore.xr10p1.q)=1.0 v(xdut.xcore.xr10p1.qb)=0 v(xdut.xcore.xr10p2.q)=0 v(xdut.xcore.xr10p2.qb)=1.0 v(xdut.xcore.xr10p3.q)=0 v(xdut.xcore.xr10p3.qb)=1.0
+.ic v(xdut.xcore.xr10b0.q)=0 v(xdut.xcore.xr10b0.qb)=1.0 v(xdut.xcore.xr10b1.q)=1.0 v(xdut.xcore.xr10b1.qb)=0 v(xdut.xcore.xr10b2.q)=0 v(xdut.xcore.xr10b2.qb)=1.0 v(xdut.xcore.xr10b3.q)=0 v(xdut.xcore.xr10b3.qb)=1.0
+.ic v(xdut.xcore.xr10b4.q)=1.0 v(xdut.xcore.xr10b4.qb)=0 v(xdut.xcore.xr10b5.q)=1.0 v(xdut.xcore.xr10b5.qb)=0 v(xdut.xcore.xr10b6.q)=0 v(xdut.xcore.xr10b6.qb)=1.0 v(xdut.xcore.xr10b7.q)=1.0 v(xdut.xcore.xr10b7.qb)=0
+.ic v(xdut.xcore.xr10b8.q)=0 v(xdut.xcore.xr10b8.qb)=1.0 v(xdut.xcore.xr10b9.q)=1.0 v(xdut.xcore.xr10b9.qb)=0 v(xdut.xcore.xr10b10.q)=1.0 v(xdut.xcore.xr10b10.qb)=0 v(xdut.xcore.xr10b11.q)=0 v(xdut.xcore.xr10b11.qb)=1.0
+.ic v(xdut.xcore.xr10p0.q)=0 v(xdut.xcore.xr10p0.qb)=1.0 v(xdut.xcore.xr10p1.q)=1.0 v(xdut.xcore.xr10p1.qb)=0 v(xdut.xcore.xr10p2.q)=1.0 v(xdut.xcore.xr10p2.qb)=0 v(xdut.xcore.xr10p3.q)=0 v(xdut.xcore.xr10p3.qb)=1.0
 .ic v(xdut.xcore.xr11b0.q)=1.0 v(xdut.xcore.xr11b0.qb)=0 v(xdut.xcore.xr11b1.q)=0 v(xdut.xcore.xr11b1.qb)=1.0 v(xdut.xcore.xr11b2.q)=0 v(xdut.xcore.xr11b2.qb)=1.0 v(xdut.xcore.xr11b3.q)=1.0 v(xdut.xcore.xr11b3.qb)=0
 .ic v(xdut.xcore.xr11b4.q)=1.0 v(xdut.xcore.xr11b4.qb)=0 v(xdut.xcore.xr11b5.q)=0 v(xdut.xcore.xr11b5.qb)=1.0 v(xdut.xcore.xr11b6.q)=1.0 v(xdut.xcore.xr11b6.qb)=0 v(xdut.xcore.xr11b7.q)=1.0 v(xdut.xcore.xr11b7.qb)=0
 .ic v(xdut.xcore.xr11b8.q)=0 v(xdut.xcore.xr11b8.qb)=1.0 v(xdut.xcore.xr11b9.q)=1.0 v(xdut.xcore.xr11b9.qb)=0 v(xdut.xcore.xr11b10.q)=0 v(xdut.xcore.xr11b10.qb)=1.0 v(xdut.xcore.xr11b11.q)=0 v(xdut.xcore.xr11b11.qb)=1.0
 .ic v(xdut.xcore.xr11p0.q)=0 v(xdut.xcore.xr11p0.qb)=1.0 v(xdut.xcore.xr11p1.q)=1.0 v(xdut.xcore.xr11p1.qb)=0 v(xdut.xcore.xr11p2.q)=1.0 v(xdut.xcore.xr11p2.qb)=0 v(xdut.xcore.xr11p3.q)=0 v(xdut.xcore.xr11p3.qb)=1.0
-.ic v(xdut.xcore.xr12b0.q)=0 v(xdut.xcore.xr12b0.qb)=1.0 v(xdut.xcore.xr12b1.q)=0 v(xdut.xcore.xr12b1.qb)=1.0 v(xdut.xcore.xr12b2.q)=1.0 v(xdut.xcore.xr12b2.qb)=0 v(xdut.xcore.xr12b3.q)=0 v(xdut.xcore.xr12b3.qb)=1.0
-.ic v(xdut.xcore.xr12b4.q)=0 v(xdut.xcore.xr12b4.qb)=1.0 v(xdut.xcore.xr12b5.q)=1.0 v(xdut.xcore.xr12b5.qb)=0 v(xdut.xcore.xr12b6.q)=0 v(xdut.xcore.xr12b6.qb)=1.0 v(xdut.xcore.xr12b7.q)=1.0 v(xdut.xcore.xr12b7.qb)=0
-.ic v(xdut.xcore.xr12b8.q)=0 v(xdut.xcore.xr12b8.qb)=1.0 v(xdut.xcore.xr12b9.q)=1.0 v(xdut.xcore.xr12b9.qb)=0 v(xdut.xcore.xr12b10.q)=0 v(xdut.xcore.xr12b10.qb)=1.0 v(xdut.xcore.xr12b11.q)=1.0 v(xdut.xcore.xr12b11.qb)=0
-.ic v(xdut.xcore.xr12p0.q)=1.0 v(xdut.xcore.xr12p0.qb)=0 v(xdut.xcore.xr12p1.q)=0 v(xdut.xcore.xr12p1.qb)=1.0 v(xdut.xcore.xr12p2.q)=1.0 v(xdut.xcore.xr12p2.qb)=0 v(xdut.xcore.xr12p3.q)=0 v(xdut.xcore.xr12p3.qb)=1.0
+.ic v(xdut.xcore.xr12b0.q)=1.0 v(xdut.xcore.xr12b0.qb)=0 v(xdut.xcore.xr12b1.q)=1.0 v(xdut.xcore.xr12b1.qb)=0 v(xdut.xcore.xr12b2.q)=0 v(xdut.xcore.xr12b2.qb)=1.0 v(xdut.xcore.xr12b3.q)=0 v(xdut.xcore.xr12b3.qb)=1.0
+.ic v(xdut.xcore.xr12b4.q)=0 v(xdut.xcore.xr12b4.qb)=1.0 v(xdut.xcore.xr12b5.q)=0 v(xdut.xcore.xr12b5.qb)=1.0 v(xdut.xcore.xr12b6.q)=1.0 v(xdut.xcore.xr12b6.qb)=0 v(xdut.xcore.xr12b7.q)=1.0 v(xdut.xcore.xr12b7.qb)=0
+.ic v(xdut.xcore.xr12b8.q)=0 v(xdut.xcore.xr12b8.qb)=1.0 v(xdut.xcore.xr12b9.q)=0 v(xdut.xcore.xr12b9.qb)=1.0 v(xdut.xcore.xr12b10.q)=0 v(xdut.xcore.xr12b10.qb)=1.0 v(xdut.xcore.xr12b11.q)=0 v(xdut.xcore.xr12b11.qb)=1.0
+.ic v(xdut.xcore.xr12p0.q)=0 v(xdut.xcore.xr12p0.qb)=1.0 v(xdut.xcore.xr12p1.q)=0 v(xdut.xcore.xr12p1.qb)=1.0 v(xdut.xcore.xr12p2.q)=1.0 v(xdut.xcore.xr12p2.qb)=0 v(xdut.xcore.xr12p3.q)=0 v(xdut.xcore.xr12p3.qb)=1.0
 .ic v(xdut.xcore.xr13b0.q)=1.0 v(xdut.xcore.xr13b0.qb)=0 v(xdut.xcore.xr13b1.q)=1.0 v(xdut.xcore.xr13b1.qb)=0 v(xdut.xcore.xr13b2.q)=1.0 v(xdut.xcore.xr13b2.qb)=0 v(xdut.xcore.xr13b3.q)=1.0 v(xdut.xcore.xr13b3.qb)=0
 .ic v(xdut.xcore.xr13b4.q)=0 v(xdut.xcore.xr13b4.qb)=1.0 v(xdut.xcore.xr13b5.q)=0 v(xdut.xcore.xr13b5.qb)=1.0 v(xdut.xcore.xr13b6.q)=0 v(xdut.xcore.xr13b6.qb)=1.0 v(xdut.xcore.xr13b7.q)=0 v(xdut.xcore.xr13b7.qb)=1.0
 .ic v(xdut.xcore.xr13b8.q)=0 v(xdut.xcore.xr13b8.qb)=1.0 v(xdut.xcore.xr13b9.q)=0 v(xdut.xcore.xr13b9.qb)=1.0 v(xdut.xcore.xr13b10.q)=1.0 v(xdut.xcore.xr13b10.qb)=0 v(xdut.xcore.xr13b11.q)=0 v(xdut.xcore.xr13b11.qb)=1.0
