@@ -94,7 +94,7 @@ def clk_edge(t, clk, near_ns, vdd):
     return float(np.interp(vdd / 2, [yy[i], yy[i + 1]], [tt[i], tt[i + 1]]))
 
 
-def compare(cycles, t, cols, vdd, verbose, skip=()):
+def compare(cycles, t, cols, vdd, verbose, skip=(), first=0):
     """Wrong hit flags plus cycles whose HITADDR or HITANY is wrong, over every cycle not in skip."""
     errors = 0
     for k, c in enumerate(cycles):
@@ -108,7 +108,7 @@ def compare(cycles, t, cols, vdd, verbose, skip=()):
             a = c["args"]
             what = {"W": lambda: f"write {a[0]:2d} 0x{a[1]:03X} valid {a[2]}", "S": lambda: f"search 0x{a[0]:03X}       ",
                     "I": lambda: "idle                 "}[c["op"]]()
-            print(f"cycle {k:3d} {what}: HIT 0x{flags:04X} any {anyhit} addr {addr:2d} | expected 0x{c['flags']:04X}"
+            print(f"cycle {k + first:3d} {what}: HIT 0x{flags:04X} any {anyhit} addr {addr:2d} | expected 0x{c['flags']:04X}"
                   f" any {c['any']} addr {c['addr']:2d} {'ok' if wrong + bad_addr == 0 else 'WRONG'}")
     return errors
 
@@ -187,8 +187,8 @@ def bench_wake(info, t, cols, vdd):
         fail("SLEEP never falls")
     names = [f"hit{w}" for w in range(16)] + ["hitany"] + [f"hitaddr{i}" for i in range(4)]
     t_wake = None
-    for c in info["cycles"]:
-        if compare([c], t, cols, vdd, verbose=True) == 0:
+    for k, c in enumerate(info["cycles"]):
+        if compare([c], t, cols, vdd, verbose=True, first=k) == 0:
             ends = [settle_time(t, col(cols, n), c["edge_ns"] * 1e-9, (c["edge_ns"] + SAMPLE_NS) * 1e-9, vdd)
                     for n in names]
             if any(e is None for e in ends):
