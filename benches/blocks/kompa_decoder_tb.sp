@@ -79,13 +79,15 @@ while slot < 16
     while w < 16
       let wl_on = (w = slot) & (k > 0) & (k < 3)
       let wsd_on = (w = slot) & (k = 2)
+      let lvl = -10
       meas tran lvl find v(WL$&w) at=$&tk
-      if (wl_on & (lvl < 0.9 * vh)) | (not wl_on & (lvl > 0.1 * vh))
+      if (lvl < -1) | (wl_on & (lvl < 0.9 * vh)) | (not wl_on & (lvl > 0.1 * vh))
         let errors = errors + 1
         echo level error: WL$&w at $&tk reads $&lvl
       end
+      let lvl = -10
       meas tran lvl find v(WSD$&w) at=$&tk
-      if (wsd_on & (lvl < 0.9 * vh)) | (not wsd_on & (lvl > 0.1 * vh))
+      if (lvl < -1) | (wsd_on & (lvl < 0.9 * vh)) | (not wsd_on & (lvl > 0.1 * vh))
         let errors = errors + 1
         echo level error: WSD$&w at $&tk reads $&lvl
       end

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Writes the project's generated SPICE files: each generator below writes one block or block bench (the
-regular structures: the core's 17 rows, the encoder, the drivers), and this script marks
+regular structure of the core's 17 rows and its block bench), and this script marks
 each output as generated. Run: python3 scripts/gen/all.py (make gen).
 KOMPA_ROOT names another root to write into (the tests compare such a copy with the committed files)."""
 
@@ -13,11 +13,6 @@ HERE = Path(__file__).resolve().parent
 GENERATORS = {
     "array/gen_core.py": "spice/kompa_core.sp",
     "array/gen_core_tb.py": "benches/blocks/kompa_core_tb.sp",
-    "periphery/sldrv.py": "spice/kompa_sldrv.sp",
-    "periphery/sldrv_tb.py": "benches/blocks/kompa_sldrv_tb.sp",
-    "periphery/wrdrv.py": "spice/kompa_wrdrv.sp",
-    "periphery/enc.py": "spice/kompa_encoder.sp",
-    "periphery/enc_tb.py": "benches/blocks/kompa_encoder_tb.sp",
 }
 
 
