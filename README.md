@@ -8,9 +8,10 @@ evaluate their NAND-type data match line, so a data mismatch can only be a store
 data cells need one polarity only (7T). Between frames the periphery is power-gated behind a PMOS header
 while the array keeps its contents; it searches correctly within tens of nanoseconds of wake.
 
-Status: the first milestone's first part is closed on the schematic. The whole macro in transistors
-writes and searches its fixed-seed pattern at all five corners; the benches of the other transistor rows
-come with the next part, and nothing is drawn yet.
+Status: the first milestone is closed on the schematic, and the second milestone's benches stand except
+the margin bench. The whole macro in transistors writes and searches its fixed-seed pattern at all five
+corners, wakes within 32 ns at every corner, sleeps at 0.80 uA at ff_hot with its contents intact, and
+searches at 0.20 mW at tt. Access at ss_cold is 11.6 ns against 8 ns and is not met. Nothing is drawn yet.
 
 ## Block diagram
 
@@ -53,8 +54,15 @@ the table.
 | search_typical: wrong flags and addresses over the pattern | 0 | 0 errors over 54 cycles (17 writes, 33 searches, an idle cycle) | tt | S7 | met |
 | search_count (project): searches the pattern made | at least 32 | 33 | tt | S7 | met |
 | search_corners: the same pattern at every corner, extracted array | 0 | 0 errors at tt, ss_cold, ff_hot, sf_cold and fs_hot, each over the whole pattern | every | S7 | met on the schematic; the extracted array waits for the layout (pending key layout) |
-| planted fault tests/faults/popcount_stuck.patch (count bit 1 stuck at 0) | must fail search_typical | errors = 1: the checker stopped the run at cycle 18 (399.1 ns), a false hit of 0x003 on the stored 0x000 | tt | S4F | caught |
-| access_slow, sense_margin, wake, sleep_current, sleep_retention, active_power | | | | | bench not built yet (the first milestone's second part) |
+| access_slow: CLK to the last hit flag settled, ss_cold, extracted | at most 8 ns | 11.63 ns (HITANY and HITADDR 11.94 ns), errors 0 | ss_cold | A1 | not met after three recorded attempts (notes/access_time.md) |
+| sense_margin | at least 120 mV | | ff_hot, ss_cold | | bench not built yet |
+| wake: SLEEP falling to the first correct flags | at most 40 ns | 26.78, 31.89, 24.99, 29.47, 25.83 ns | tt, ss_cold, ff_hot, sf_cold, fs_hot | A1 | met |
+| wake_start (project): VDDP when SLEEP falls | at most 50 mV | 0.31, 0.74, 1.15, 0.15, 0.39 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot | A1 | met |
+| sleep_current: mean supply current over the last microsecond of a 2.06 us sleep | at most 2 uA (stretch 1 uA) | 0.80 uA | ff_hot | A1 | met, stretch met |
+| sleep_retention: words not found alone after the wake, plus neighbour-key hits | 0 | 0 over 16 words and 16 same-count neighbour keys | ff_hot | A1 | met |
+| sleep_last_write (project): the word written at the edge before SLEEP rose | 0 | 0 (preloaded 0x277, written and read back 0xD88) | ff_hot | A1 | met |
+| active_power: 32 random searches at 50 MHz into 10 fF | at most 0.3 mW | 0.202 mW (4.04 pJ a search), errors 0 | tt | A1 | met |
+| planted fault tests/faults/popcount_stuck.patch (count bit 1 stuck at 0) | must fail wake | the first search (0x6B1, count 6) misses word 5, t_wake_ns 46.80 | tt | A1F | caught |
 | model_energy, model_fraction, test_bench, test_transistor, flow_setup, flow_hold, flow_drc | | | | | not built yet (third milestone) |
 
 Runs: S7, copies of the decks that `signoff sim signoff/kompa.toml search --corner C` writes, with the
@@ -62,9 +70,17 @@ netlist and stimulus of commit aa0bc4c (the decks were written from a copy of th
 stimulus and bench devices compare equal to that commit's), each run with `ngspice -b` in its own folder
 and read with `python3 benches/post.py search FOLDER`, the five corners side by side with four to nine
 other ngspice runs on this machine's 8 cores. Wall times: tt 67.9 minutes, ss_cold 59.9, ff_hot 69.2, sf_cold
-65.8, fs_hot 68.7. S4F, the planted fault's copy of the tree with the decks of run S4 (the same as S7's but
-with trtol 20, which item 15 of notes/timestep_too_small.md took out after S4's hot corners stopped), at tt: the checker stopped the run at
-399.1 ns, after 20.1 minutes.
+65.8, fs_hot 68.7.
+
+A1, copies of the decks that `signoff sim signoff/kompa.toml BENCH --corner C` writes for the wake,
+access, power and sleep benches of commit 9bf18d7, each run with `ngspice -b` in its own folder and read
+with `python3 benches/post.py BENCH FOLDER`, with two to eight ngspice runs on the machine. Analysis times:
+wake 155 to 185 s a corner (63 simulated ns), access at ss_cold 305 s (121 ns), power at tt 2,121 s
+(663 ns), sleep at ff_hot 3,882 s (2,761 ns, 2.06 us of it asleep with the clock running). The blocks
+kompa_fa, kompa_popcount, kompa_sldrv, kompa_wrdrv and kompa_encoder were rewritten by hand after A1;
+netgen finds each equal to the file A1 ran. A1F, the wake deck at tt on a copy of commit 0dab4c5 with
+the planted fault applied (3 minutes). The wake figure's t0 is SLEEP's 50% at the pin; the bench starts
+asleep with VDDP held at 0 V by a bench switch until 1 ns before.
 
 C1, the clean-clone CI run of commit 0f25cd3 (`bash .ci/run` with CI=true, an empty HOME and no standard
 input, in a fresh clone with shared/ beside it): 19 tests passed, `signoff run` ended SIGNOFF OPEN with
@@ -140,10 +156,10 @@ OPEN: what failed is on the pending list.
 | folder | what |
 |---|---|
 | spice/ | one block a file, and kompa_top (doc/blocks.md says which are still written by scripts/gen/) |
-| benches/ | search.sp, the bench signed off in this part; kompa_dut.sp (the macro as every bench instantiates it), post.py (figures from waveforms); access, margin, wake, sleep, power and write are drafts of the first attempt, not in the sign-off configuration until the second part |
+| benches/ | search.sp, access.sp, wake.sp, sleep.sp and power.sp, the benches signed off; kompa_dut.sp (the macro as every bench instantiates it), post.py (figures from waveforms); margin.sp and write.sp are drafts of the first attempt, not in the sign-off configuration |
 | benches/blocks/ | a block bench for each block, each deciding BLOCK PASS or BLOCK FAIL, and kompa_vddp_sleep.sp (the long-sleep level of VDDP) |
 | signoff/ | kompa.toml (the configuration), kompa.limits.toml (the locked specification), pending |
-| scripts/ | kompa_cases.py (the macro's function and stimulus), gen_cases.py, runblock, gen/ (generators of kompa_core, kompa_fa, kompa_popcount, kompa_sldrv, kompa_wrdrv, kompa_encoder and some block benches) |
+| scripts/ | kompa_cases.py (the macro's function and stimulus), gen_cases.py, runblock, gen/ (the generator of kompa_core and its block bench) |
 | tests/ | pytest tests; cases/ (generated bench inputs), faults/ (planted faults) |
 | doc/ | blocks.md (ports), design_review.rst (the review table: findings D1 to D23 and what answers them) |
 | notes/ | one short note for each design failure met, with its cause and fix |

@@ -1,9 +1,7 @@
 # KOMPA-MATCH blocks and their ports
 
-One block a file under spice/. kompa_cell7, kompa_cell7r, kompa_cell10, kompa_cell10r, kompa_sense,
-kompa_sense_r, kompa_timing, kompa_decoder, kompa_header and kompa_top are hand-written. kompa_core,
-kompa_fa, kompa_popcount, kompa_sldrv, kompa_wrdrv and kompa_encoder are still written by the generators
-under scripts/gen/ (`make gen`, scripts/gen/all.py), which say so in their first line. Buses are spelled out bit by bit with
+One block a file under spice/. Every block is hand-written except kompa_core, which is still written by
+scripts/gen/array/gen_core.py (`make gen`, scripts/gen/all.py) and says so in its first line. Buses are spelled out bit by bit with
 the bit number appended (D0 is the least significant bit). Supplies come last in every port list.
 
 Supplies: VDD is the always-on supply (array, row write supplies WS, always-on gates); VDDP is the
