@@ -4,8 +4,8 @@ KOMPA-MATCH design review table
 The findings D1 to D23 of the design review (the plan's three rounds, the review of the first macro
 that landed and the review of the changed plan), each with what answers it in the project, the run that shows it and that run's result. A run is
 named by its command and corner; every figure is from the schematic netlist (no block is drawn yet).
-Findings whose bench comes with the first milestone's second part (the issue "A bench for every
-transistor row, and the sleep and wake races") say so; they stay on signoff/pending until then.
+Findings whose bench is not built yet (the margin bench and the race sweeps) say so and stay on
+signoff/pending until then.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +27,8 @@ transistor row, and the sleep and wake races") say so; they stay on signoff/pend
      - the search pattern: back-to-back keys of different counts (0x007 then 0x00F), a search right after
        a VALID=0 write (cycles 51 and 52), keys that cover a stored word with more ones (a count bit
        stuck shows as a false hit); the planted fault tests/faults/popcount_stuck.patch
-     - see the README (search_typical and the fault); the first search after wake comes with the wake
-       bench (next part)
+     - see the README (search_typical and the fault); the first search after the wake is right at every
+       corner (wake bench, run A1)
    * - D3 writing a 1 through the single NMOS access fails cold
      - kompa_cell7's write: WS drops and WG rises, then WL comes up with every BL high (the row sets to
        all ones through its PMOS and the access, with no pull-down left on Q), WS and WG return, BL
@@ -46,24 +46,27 @@ transistor row, and the sleep and wake races") say so; they stay on signoff/pend
    * - D5 precharge devices on VDD driven from VDDP
      - the sense blocks sit on VDDP; the timing block is held by RSTB; the always-on gates that take VDDP
        inputs (WS drivers, output gates) have an RSTB-gated stack that fixes their output in reset
-     - sleep bench at ff_hot and wake bench supply current: next part
-     - not run in this part
+     - the sleep bench at ff_hot (benches/sleep.sp) and the wake bench's supply current at every corner
+       (benches/wake.sp), run A1
+     - sleep current 0.80 uA over the last microsecond; during the wake ramp the macro's current peaks at
+       3.9 (ss_cold) to 9.2 mA (ff_hot) and VDDP is full 10 ns after SLEEP falls at every corner
    * - D6 match-line droop when precharge ends before the keys settle
      - PRE ends only after a replica K line has fallen, driven by the K driver's own gates and loaded by
        16 link gates and the wire like a real K line (kompa_timing); a weak DML keeper in kompa_sense
        (notes/kompa_sense_dml_droop.md)
-     - margin bench (row 1 stores 0x001 under key 0x002, the break next to the foot): next part
-     - not run in this part
+     - the margin bench (row 1 stores 0x001 under key 0x002, the break next to the foot), not built yet
+     - not run (pending D6)
    * - D7 periphery, flags and sequencer waking in a random state
      - every register is a resettable flip-flop held by RSTB; RSTB clears the flags and gates the search
        and write phases; the search bench starts asleep and wakes at 2 ns, so every run starts from the
        reset
-     - sleep bench (flags read 0 after wake, read-back): next part; the sequencer is the third milestone
-     - not run in this part
+     - the sleep bench at ff_hot, run A1: flags, HITANY and HITADDR read just before the first search
+       after the wake, and at eight instants of the sleep; the sequencer is the third milestone
+     - flags_after_wake_errors 0, outputs_in_sleep_errors 0; the sequencer's part is pending (sequencer)
    * - D8 sense margin measured on the core alone
      - the margin bench runs kompa_top with mismatch over all of it, SAE and REF from the real blocks
-     - next part
-     - not run in this part
+     - not built yet
+     - not run (pending D8)
    * - D9 the 0.161 fraction needs contents redrawn
      - the model_fraction bench of the third milestone
      - none
@@ -74,18 +77,21 @@ transistor row, and the sleep and wake races") say so; they stay on signoff/pend
        commands at later edges (D17)
      - `scripts/runblock benches/blocks/kompa_header_tb.sp C` for ss_cold, tt and ff_hot: SLEEP rising
        while BUSY is high is held until BUSY falls; kompa_timing_tb: BUSY falls after WEND with CLK held
-     - BLOCK PASS at each (notes/kompa_header.md, notes/ref_caps.md); the sleep bench with SLEEP just after
-       the last write's edge comes with the next part (pending D10)
+     - BLOCK PASS at each (notes/kompa_header.md, notes/ref_caps.md); the sleep bench at ff_hot (run A1),
+       SLEEP 0.2 ns after the edge that samples the last write: that word read back whole
+       (last_write_errors 0, preloaded 0x277, written 0xD88) and every word intact (readback_errors 0)
    * - D11 the wake bench could start from a VDDP still charged (second review, case 2)
      - rule in the wake and sleep benches' descriptions: a bench switch empties VDDP and the periphery to
        0 V, opened before SLEEP falls; the header is sized for VDDP from 0 V
-     - wake bench at every corner, printing vddp_start_mv (own row wake_start): next part
-     - not run in this part
+     - the wake bench at every corner (VDDP and the periphery at 0 V, the switch opened 1 ns before SLEEP
+       falls), run A1; the sleep bench's window starts from VDDP's long-sleep level (D19)
+     - vddp_start_mv 0.15 to 1.15; t_wake_ns 24.99 (ff_hot) to 31.89 (ss_cold), met at every corner
    * - D12 SLEEP rising at the sampling edge still split a write
      - SLEEP's rise delayed by four always-on delay gates (1.7 ns at ss_cold, 1.2 ns at ff_hot) into the
        BUSY-gated latch; the command register refuses a command on the undelayed SLEEPB
      - header block bench (delay and BUSY hold); the sweep bench sleep_edge comes with the next part
-     - BLOCK PASS at ss_cold, tt and ff_hot; the sweep is not run yet (pending D12)
+     - BLOCK PASS at ss_cold, tt and ff_hot; the sleep bench's case (SLEEP 0.2 ns after the edge) kept
+       the write whole at ff_hot (run A1); the sweep is not run yet (pending D12)
    * - D13 the first edge after the release could take a command too early
      - READY (kompa_timing) rises once the first precharge after the release has brought the replica
        lines up; READY and SLEEPB gate WE and SE ahead of the command registers (kompa_top), so an
@@ -93,14 +99,17 @@ transistor row, and the sleep and wake races") say so; they stay on signoff/pend
      - kompa_timing_tb at five corners (READY 1.3 to 2.3 ns after RSTB with stand-in replica lines); the
        search bench's wake at ss_cold (READY 7.5 ns after SLEEP falls, the first edge 20 ns after);
        the sweep bench wake_edge comes with the next part
-     - BLOCK PASS at five corners; the sweep is not run yet (pending D13)
+     - BLOCK PASS at five corners; the wake bench (run A1): READY 4.5 (ff_hot) to 7.6 ns (ss_cold) after
+       SLEEP falls, the first search at t0 + 20 ns right at every corner; the sweep is not run yet
+       (pending D13)
    * - D14 the K drivers idled high against the K clamps
      - kompa_sldrv drives every K line low while RSTB is low (KENB = NOR(KEN, not RSTB), the key registers
        reset to 0); kompa_wrdrv does the same for every BL
      - `scripts/runblock benches/blocks/kompa_sldrv_tb.sp C` for tt, ss_cold and ff_hot: a reset phase in
        which every K, PSL and PSLB must read low
-     - BLOCK PASS at tt, ss_cold and ff_hot (level_errors 0); the wake ramp's clamp current comes with the
-       wake bench (next part); kompa_wrdrv's block bench runs with RSTB high only
+     - BLOCK PASS at tt, ss_cold and ff_hot (level_errors 0); the wake bench (run A1): VDDP full 10 ns after
+       SLEEP falls at every corner (1079.9 mV at ss_cold); kompa_wrdrv's block bench runs with RSTB high
+       only (pending wrdrv_reset_check)
    * - D15 a .ic preload could make a lost write look like a good one
      - the search bench's .ic preload sets each word to the complement of its first write (data XOR FFF,
        code XOR 1111); across the pattern each parameter bit is written both ways
@@ -117,10 +126,10 @@ transistor row, and the sleep and wake races") say so; they stay on signoff/pend
      - the sleep latch of D10 and D12 in place of the fixed delay (SLEEP's rise to RSTB's fall 2.7 ns at
        ss_cold, 1.7 ns at ff_hot); WE and SE gated by SLEEPB and READY ahead of the registers; WLEN
        gated by RSTB in kompa_timing
-     - header and timing block benches; the sleep bench with a command at every edge while SLEEP is high
-       and the sleep_edge sweep come with the next part
+     - header and timing block benches; the sleep bench at ff_hot (run A1): a write of other data or a
+       search at each of 102 edges while SLEEP is high, the clock running
      - BLOCK PASS (header at ss_cold, tt, ff_hot; timing at five corners, WLEN falls 0.05 to 0.10 ns after
-       RSTB); the macro-level run is pending (D17)
+       RSTB); every command refused (readback_errors 0, outputs_in_sleep_errors 0)
    * - D18 the header bench ran at 1.2 V at every corner
      - every block bench names its supply parameter vdd, which scripts/runblock sets for the corner, and
        prints it; the header's figures are rerun at each corner's own supply
@@ -133,20 +142,20 @@ transistor row, and the sleep and wake races") say so; they stay on signoff/pend
      - header block bench, detector current with VDDP held at 0.2 to 0.6 V; kompa_vddp_sleep at ff_hot
        from VDDP at 0 V and, in a copy, from VDDP at VDD
      - 0.10 to 0.26 nA at ff_hot (the old detector drew 327 nA to 1.9 uA); both starts end at 29.6 mV,
-       where the macro draws 0.93 uA from VDD; the sleep-current window from that level comes with the
-       sleep bench (pending D19)
+       where the macro draws 0.93 uA from VDD; the sleep bench's window starts from that level (a bench
+       switch holds VDDP at 29.6 mV until the window): 0.80 uA (run A1)
    * - D20 precharge on during reset, fighting the DML and PML clamps
      - RSTB holds PREB high in kompa_timing (PREB = NAND(RSTB, PRE))
-     - kompa_timing_tb at five corners: PREB high while RSTB is low; the header current during the wake
-       ramp comes with the wake bench
-     - BLOCK PASS at five corners; the wake bench is pending (D20)
+     - kompa_timing_tb at five corners: PREB high while RSTB is low; the wake bench at every corner (run A1)
+     - BLOCK PASS at five corners; the macro's current during the ramp peaks at 3.9 to 9.2 mA and its
+       charge over the first 10 ns is 5.7 to 9.7 pC; VDDP full 10 ns after SLEEP falls at every corner
    * - D21 REF moves with the corner
      - CA and CB are cap_cmim (489 and 534 fF); both charge to VDDP while KEN is low, and CB's lower plate
        is driven to VSS once KEN rises, so no switch passes a mid-rail level (notes/ref_caps.md)
      - kompa_timing_tb at tt, ss_cold, ff_hot, sf_cold, fs_hot, printing ref_ratio at SAE
      - 0.504, 0.501, 0.507, 0.504, 0.504
    * - D22 the margin measurement cannot see kickback, and its worst case is not in it
-     - the margin bench of the next part (both break positions, read at the latch's decision)
+     - the margin bench (both break positions, read at the latch's decision), not built yet
      - none yet
      - pending (D22). Its lesser points are answered: the K lines return high only when SAE falls, after
        FEN (kompa_timing_tb); the replica K line is driven and loaded like a real one (D6); HITANY is a
@@ -157,9 +166,9 @@ transistor row, and the sleep and wake races") say so; they stay on signoff/pend
    * - D23 a flop that samples READY costs the first edge
      - no flop samples READY: READY and SLEEPB gate WE and SE ahead of the command registers (kompa_top),
        so the first edge after READY takes its command
-     - the search bench: SLEEP falls at 2 ns and the first edge, at 22 ns, writes (README, run S7); the wake bench
-       and wake_edge come with the next part
-     - see the README (search_typical); the wake row itself is pending (D23)
+     - the search bench: SLEEP falls at 2 ns and the first edge, at 22 ns, writes (README, run S7); the
+       wake bench at every corner (run A1)
+     - the first search at t0 + 20 ns right at every corner; wake met (24.99 to 31.89 ns)
 
 The second review of the plan (its cases 1 and 2) is D10 and D11 above. Both cases held for the plan:
 the plan had no rule for SLEEP against a write in progress, and no rule for the state of VDDP when the
