@@ -89,7 +89,7 @@ signoff/pending until then.
    * - D12 SLEEP rising at the sampling edge still split a write
      - SLEEP's rise delayed by four always-on delay gates (1.7 ns at ss_cold, 1.2 ns at ff_hot) into the
        BUSY-gated latch; the command register refuses a command on the undelayed SLEEPB
-     - header block bench (delay and BUSY hold); the sweep bench sleep_edge comes with the next part
+     - header block bench (delay and BUSY hold); the sweep bench sleep_edge is not built yet
      - BLOCK PASS at ss_cold, tt and ff_hot; the sleep bench's case (SLEEP 0.2 ns after the edge) kept
        the write whole at ff_hot (run A1); the sweep is not run yet (pending D12)
    * - D13 the first edge after the release could take a command too early
@@ -98,7 +98,7 @@ signoff/pending until then.
        earlier edge is refused whole
      - kompa_timing_tb at five corners (READY 1.3 to 2.3 ns after RSTB with stand-in replica lines); the
        search bench's wake at ss_cold (READY 7.5 ns after SLEEP falls, the first edge 20 ns after);
-       the sweep bench wake_edge comes with the next part
+       the sweep bench wake_edge is not built yet
      - BLOCK PASS at five corners; the wake bench (run A1): READY 4.5 (ff_hot) to 7.6 ns (ss_cold) after
        SLEEP falls, the first search at t0 + 20 ns right at every corner; the sweep is not run yet
        (pending D13)
