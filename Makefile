@@ -4,7 +4,7 @@ PY ?= python3
 CONFIG := signoff/kompa.toml
 CORNER ?= tt
 
-.PHONY: setup cases gen search bench blocks test signoff pending clean
+.PHONY: setup cases search bench blocks test signoff pending clean
 
 setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is missing"; exit 1; }
@@ -15,10 +15,6 @@ setup:
 # the benches' stimuli and expected results (generated into tests/cases/)
 cases:
 	$(PY) scripts/gen_cases.py
-
-# the generated SPICE files (the regular structures), from scripts/gen/
-gen:
-	$(PY) scripts/gen/all.py
 
 # the main job: write and search the fixed-seed pattern at tt, one line a cycle against the expected
 search: setup

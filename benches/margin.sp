@@ -9,7 +9,7 @@ KOMPA-MATCH margin bench (design review D6, D8): the whole macro, with mismatch 
 .include ../tests/cases/margin_stim.sp
 .control
 set num_threads=1
-save v(CLK) v(VDD) v(XDUT.SAE) v(XDUT.REF) v(XDUT.XCORE.DML0) v(XDUT.XCORE.DML1) v(HIT0) v(HIT1)
+save v(CLK) v(VDD) v(XDUT.SAE) v(XDUT.REF) v(XDUT.XCORE.XR0.DML) v(XDUT.XCORE.XR1.DML) v(HIT0) v(HIT1)
 * steps of at most 100 ps (the tran line's last value), so that no self-timed event of the macro falls
 * inside one step (notes/timestep_too_small.md); trtol 10, looser than kompa_dut.sp's 4: at ff_hot, sample 1,
 * it read mismatch_mv 602.0 mV against 608.0 mV with trtol 4 (match_mv 450.1 against 450.3) in 28% fewer
@@ -20,8 +20,8 @@ meas tran v_dd find v(VDD) at=10n
 let half = v_dd/2
 meas tran t_sae when v(XDUT.SAE)=$&half rise=1 from=12n
 meas tran ref find v(XDUT.REF) at=$&t_sae
-meas tran dml0 find v(XDUT.XCORE.DML0) at=$&t_sae
-meas tran dml1 find v(XDUT.XCORE.DML1) at=$&t_sae
+meas tran dml0 find v(XDUT.XCORE.XR0.DML) at=$&t_sae
+meas tran dml1 find v(XDUT.XCORE.XR1.DML) at=$&t_sae
 meas tran hit0 find v(HIT0) at=23.5n
 meas tran hit1 find v(HIT1) at=23.5n
 let match_mv = (ref - dml0)*1e3

@@ -83,15 +83,24 @@ def settle_time(t, y, t_from, t_to, vdd):
     return float(tt[i] + (lvl - yy[i]) * (tt[i + 1] - tt[i]) / (yy[i + 1] - yy[i]))
 
 
+def cross(t, y, level, t_from, falling):
+    """First time after t_from at which y crosses level (falling or rising), or None."""
+    m = t >= t_from
+    tt, yy = t[m], y[m]
+    side = yy > level if falling else yy < level
+    idx = np.nonzero(side[:-1] & ~side[1:])[0]
+    if len(idx) == 0:
+        return None
+    i = idx[0]
+    return float(tt[i] + (level - yy[i]) * (tt[i + 1] - tt[i]) / (yy[i + 1] - yy[i]))
+
+
 def clk_edge(t, clk, near_ns, vdd):
-    """The 50% crossing of CLK rising nearest to near_ns."""
-    m = (t > (near_ns - 2) * 1e-9) & (t < (near_ns + 2) * 1e-9)
-    tt, yy = t[m], clk[m]
-    up = np.nonzero((yy[:-1] < vdd / 2) & (yy[1:] >= vdd / 2))[0]
-    if len(up) == 0:
+    """The 50% crossing of CLK rising within 2 ns of near_ns."""
+    edge = cross(t, clk, vdd / 2, (near_ns - 2) * 1e-9, falling=False)
+    if edge is None or edge > (near_ns + 2) * 1e-9:
         fail(f"no rising CLK edge near {near_ns} ns")
-    i = up[0]
-    return float(np.interp(vdd / 2, [yy[i], yy[i + 1]], [tt[i], tt[i + 1]]))
+    return edge
 
 
 def compare(cycles, t, cols, vdd, verbose, skip=(), first=0):
@@ -166,18 +175,6 @@ def bench_access(info, t, cols, vdd):
     print(f"t_hitaddr_ns = {worst_addr * 1e9:.4f}")
 
 
-def cross(t, y, level, t_from, falling):
-    """First time after t_from at which y crosses level (falling or rising)."""
-    m = t >= t_from
-    tt, yy = t[m], y[m]
-    idx = np.nonzero((yy[:-1] > level) & (yy[1:] <= level))[0] if falling else \
-        np.nonzero((yy[:-1] < level) & (yy[1:] >= level))[0]
-    if len(idx) == 0:
-        return None
-    i = idx[0]
-    return float(np.interp(level, sorted([yy[i], yy[i + 1]]), [tt[i], tt[i + 1]] if yy[i] < yy[i + 1] else [tt[i + 1], tt[i]]))
-
-
 def bench_wake(info, t, cols, vdd):
     """t0 is SLEEP's 50% falling crossing at the pin; the figure runs to the last output settled within 10%
     of its rail in the first search whose flags, HITANY and HITADDR are all right at the reading instant.
@@ -234,8 +231,8 @@ def bench_sleep(info, t, cols, vdd):
         print(f"{'word' if word else 'neighbour'} {k // 2:2d} key 0x{c['args'][0]:03X}: HIT 0x{flags:04X} any {anyhit}"
               f" addr {addr:2d} | expected 0x{c['flags']:04X} {'ok' if not wrong else 'WRONG'}")
     end = t[-1] * 1e9 - 0.5
-    q = sum(1 << b for b in range(12) if at(t, col(cols, f"xdut.xcore.xr6b{b}.q"), end) > vdd / 2)
-    p = sum(1 << j for j in range(4) if at(t, col(cols, f"xdut.xcore.xr6p{j}.q"), end) > vdd / 2)
+    q = sum(1 << b for b in range(12) if at(t, col(cols, f"xdut.xcore.xr6.xb{b}.q"), end) > vdd / 2)
+    p = sum(1 << j for j in range(4) if at(t, col(cols, f"xdut.xcore.xr6.xp{j}.q"), end) > vdd / 2)
     print(f"word 6: preloaded 0x{lw['preloaded']:03X} code {lw['preloaded_code']}, written 0x{lw['written']:03X}"
           f" code {bin(lw['written']).count('1')}, stored at the end 0x{q:03X} code {p}")
     f, a, ad = read_outputs(t, cols, after[0]["edge_ns"] - 0.5, vdd)
@@ -261,8 +258,8 @@ def bench_write(info, t, cols, vdd):
         addr, data, valid = c["args"]
         code = bin(data).count("1") if valid else 0xF
         when = c["edge_ns"] + SAMPLE_NS
-        q = sum(1 << b for b in range(12) if at(t, col(cols, f"xdut.xcore.xr{addr}b{b}.q"), when) > vdd / 2)
-        p = sum(1 << j for j in range(4) if at(t, col(cols, f"xdut.xcore.xr{addr}p{j}.q"), when) > vdd / 2)
+        q = sum(1 << b for b in range(12) if at(t, col(cols, f"xdut.xcore.xr{addr}.xb{b}.q"), when) > vdd / 2)
+        p = sum(1 << j for j in range(4) if at(t, col(cols, f"xdut.xcore.xr{addr}.xp{j}.q"), when) > vdd / 2)
         wrong = bin(q ^ data).count("1") + bin(p ^ code).count("1")
         errors += wrong
         print(f"cycle {k:2d} write {addr:2d} 0x{data:03X} code {code:2d}: stored 0x{q:03X} code {p:2d} "

@@ -16,7 +16,7 @@ VSWC SWC 0 pwl(0 0 142.2n 0 142.3n 1 1101.9n 1 1102n 0)
 .model SWMOD SW(VT=0.5 VH=0.1 RON=100 ROFF=1e12)
 .control
 set num_threads=1
-save v(CLK) v(HIT0) v(HIT1) v(HIT2) v(HIT3) v(HIT4) v(HIT5) v(HIT6) v(HIT7) v(HIT8) v(HIT9) v(HIT10) v(HIT11) v(HIT12) v(HIT13) v(HIT14) v(HIT15) v(HITANY) v(HITADDR0) v(HITADDR1) v(HITADDR2) v(HITADDR3) v(XDUT.VDDP) i(VDD) v(XDUT.XCORE.XR6B0.Q) v(XDUT.XCORE.XR6B1.Q) v(XDUT.XCORE.XR6B2.Q) v(XDUT.XCORE.XR6B3.Q) v(XDUT.XCORE.XR6B4.Q) v(XDUT.XCORE.XR6B5.Q) v(XDUT.XCORE.XR6B6.Q) v(XDUT.XCORE.XR6B7.Q) v(XDUT.XCORE.XR6B8.Q) v(XDUT.XCORE.XR6B9.Q) v(XDUT.XCORE.XR6B10.Q) v(XDUT.XCORE.XR6B11.Q) v(XDUT.XCORE.XR6P0.Q) v(XDUT.XCORE.XR6P1.Q) v(XDUT.XCORE.XR6P2.Q) v(XDUT.XCORE.XR6P3.Q) 
+save v(CLK) v(HIT0) v(HIT1) v(HIT2) v(HIT3) v(HIT4) v(HIT5) v(HIT6) v(HIT7) v(HIT8) v(HIT9) v(HIT10) v(HIT11) v(HIT12) v(HIT13) v(HIT14) v(HIT15) v(HITANY) v(HITADDR0) v(HITADDR1) v(HITADDR2) v(HITADDR3) v(XDUT.VDDP) i(VDD) v(XDUT.XCORE.XR6.XB0.Q) v(XDUT.XCORE.XR6.XB1.Q) v(XDUT.XCORE.XR6.XB2.Q) v(XDUT.XCORE.XR6.XB3.Q) v(XDUT.XCORE.XR6.XB4.Q) v(XDUT.XCORE.XR6.XB5.Q) v(XDUT.XCORE.XR6.XB6.Q) v(XDUT.XCORE.XR6.XB7.Q) v(XDUT.XCORE.XR6.XB8.Q) v(XDUT.XCORE.XR6.XB9.Q) v(XDUT.XCORE.XR6.XB10.Q) v(XDUT.XCORE.XR6.XB11.Q) v(XDUT.XCORE.XR6.XP0.Q) v(XDUT.XCORE.XR6.XP1.Q) v(XDUT.XCORE.XR6.XP2.Q) v(XDUT.XCORE.XR6.XP3.Q) 
 * steps: up to 2 ns through the sleep; in the busy spans before and after it the stimulus's breakpoints
 * (VGUARD) hold them to 100 ps or less, so that no self-timed event of the macro falls inside one step
 * (notes/timestep_too_small.md)
@@ -34,6 +34,6 @@ echo "vddp_window_start_mv = $&vddp_start"
 echo "vddp_window_end_mv = $&vddp_end"
 set wr_singlescale
 set wr_vecnames
-wrdata out.txt v(CLK) v(HIT0) v(HIT1) v(HIT2) v(HIT3) v(HIT4) v(HIT5) v(HIT6) v(HIT7) v(HIT8) v(HIT9) v(HIT10) v(HIT11) v(HIT12) v(HIT13) v(HIT14) v(HIT15) v(HITANY) v(HITADDR0) v(HITADDR1) v(HITADDR2) v(HITADDR3) v(XDUT.VDDP) v(XDUT.XCORE.XR6B0.Q) v(XDUT.XCORE.XR6B1.Q) v(XDUT.XCORE.XR6B2.Q) v(XDUT.XCORE.XR6B3.Q) v(XDUT.XCORE.XR6B4.Q) v(XDUT.XCORE.XR6B5.Q) v(XDUT.XCORE.XR6B6.Q) v(XDUT.XCORE.XR6B7.Q) v(XDUT.XCORE.XR6B8.Q) v(XDUT.XCORE.XR6B9.Q) v(XDUT.XCORE.XR6B10.Q) v(XDUT.XCORE.XR6B11.Q) v(XDUT.XCORE.XR6P0.Q) v(XDUT.XCORE.XR6P1.Q) v(XDUT.XCORE.XR6P2.Q) v(XDUT.XCORE.XR6P3.Q) 
+wrdata out.txt v(CLK) v(HIT0) v(HIT1) v(HIT2) v(HIT3) v(HIT4) v(HIT5) v(HIT6) v(HIT7) v(HIT8) v(HIT9) v(HIT10) v(HIT11) v(HIT12) v(HIT13) v(HIT14) v(HIT15) v(HITANY) v(HITADDR0) v(HITADDR1) v(HITADDR2) v(HITADDR3) v(XDUT.VDDP) v(XDUT.XCORE.XR6.XB0.Q) v(XDUT.XCORE.XR6.XB1.Q) v(XDUT.XCORE.XR6.XB2.Q) v(XDUT.XCORE.XR6.XB3.Q) v(XDUT.XCORE.XR6.XB4.Q) v(XDUT.XCORE.XR6.XB5.Q) v(XDUT.XCORE.XR6.XB6.Q) v(XDUT.XCORE.XR6.XB7.Q) v(XDUT.XCORE.XR6.XB8.Q) v(XDUT.XCORE.XR6.XB9.Q) v(XDUT.XCORE.XR6.XB10.Q) v(XDUT.XCORE.XR6.XB11.Q) v(XDUT.XCORE.XR6.XP0.Q) v(XDUT.XCORE.XR6.XP1.Q) v(XDUT.XCORE.XR6.XP2.Q) v(XDUT.XCORE.XR6.XP3.Q) 
 .endc
 .end

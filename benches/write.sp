@@ -5,12 +5,12 @@ KOMPA-MATCH write bench (design review D3): all zeros, all ones and alternating 
 .include ../tests/cases/write_stim.sp
 .control
 set num_threads=1
-save v(CLK) v(XDUT.XCORE.XR0B0.Q) v(XDUT.XCORE.XR0B1.Q) v(XDUT.XCORE.XR0B2.Q) v(XDUT.XCORE.XR0B3.Q) v(XDUT.XCORE.XR0B4.Q) v(XDUT.XCORE.XR0B5.Q) v(XDUT.XCORE.XR0B6.Q) v(XDUT.XCORE.XR0B7.Q) v(XDUT.XCORE.XR0B8.Q) v(XDUT.XCORE.XR0B9.Q) v(XDUT.XCORE.XR0B10.Q) v(XDUT.XCORE.XR0B11.Q) v(XDUT.XCORE.XR9B0.Q) v(XDUT.XCORE.XR9B1.Q) v(XDUT.XCORE.XR9B2.Q) v(XDUT.XCORE.XR9B3.Q) v(XDUT.XCORE.XR9B4.Q) v(XDUT.XCORE.XR9B5.Q) v(XDUT.XCORE.XR9B6.Q) v(XDUT.XCORE.XR9B7.Q) v(XDUT.XCORE.XR9B8.Q) v(XDUT.XCORE.XR9B9.Q) v(XDUT.XCORE.XR9B10.Q) v(XDUT.XCORE.XR9B11.Q) v(XDUT.XCORE.XR0P0.Q) v(XDUT.XCORE.XR0P1.Q) v(XDUT.XCORE.XR0P2.Q) v(XDUT.XCORE.XR0P3.Q) v(XDUT.XCORE.XR9P0.Q) v(XDUT.XCORE.XR9P1.Q) v(XDUT.XCORE.XR9P2.Q) v(XDUT.XCORE.XR9P3.Q)
+save v(CLK) v(XDUT.XCORE.XR0.XB0.Q) v(XDUT.XCORE.XR0.XB1.Q) v(XDUT.XCORE.XR0.XB2.Q) v(XDUT.XCORE.XR0.XB3.Q) v(XDUT.XCORE.XR0.XB4.Q) v(XDUT.XCORE.XR0.XB5.Q) v(XDUT.XCORE.XR0.XB6.Q) v(XDUT.XCORE.XR0.XB7.Q) v(XDUT.XCORE.XR0.XB8.Q) v(XDUT.XCORE.XR0.XB9.Q) v(XDUT.XCORE.XR0.XB10.Q) v(XDUT.XCORE.XR0.XB11.Q) v(XDUT.XCORE.XR9.XB0.Q) v(XDUT.XCORE.XR9.XB1.Q) v(XDUT.XCORE.XR9.XB2.Q) v(XDUT.XCORE.XR9.XB3.Q) v(XDUT.XCORE.XR9.XB4.Q) v(XDUT.XCORE.XR9.XB5.Q) v(XDUT.XCORE.XR9.XB6.Q) v(XDUT.XCORE.XR9.XB7.Q) v(XDUT.XCORE.XR9.XB8.Q) v(XDUT.XCORE.XR9.XB9.Q) v(XDUT.XCORE.XR9.XB10.Q) v(XDUT.XCORE.XR9.XB11.Q) v(XDUT.XCORE.XR0.XP0.Q) v(XDUT.XCORE.XR0.XP1.Q) v(XDUT.XCORE.XR0.XP2.Q) v(XDUT.XCORE.XR0.XP3.Q) v(XDUT.XCORE.XR9.XP0.Q) v(XDUT.XCORE.XR9.XP1.Q) v(XDUT.XCORE.XR9.XP2.Q) v(XDUT.XCORE.XR9.XP3.Q)
 * trtol 20 and steps of at most 100 ps (the tran line's last value): the reasons are in kompa_dut.sp
 option trtol=20
 tran 0.1n 210n 0 0.1n uic
 set wr_singlescale
 set wr_vecnames
-wrdata out.txt v(CLK) v(XDUT.XCORE.XR0B0.Q) v(XDUT.XCORE.XR0B1.Q) v(XDUT.XCORE.XR0B2.Q) v(XDUT.XCORE.XR0B3.Q) v(XDUT.XCORE.XR0B4.Q) v(XDUT.XCORE.XR0B5.Q) v(XDUT.XCORE.XR0B6.Q) v(XDUT.XCORE.XR0B7.Q) v(XDUT.XCORE.XR0B8.Q) v(XDUT.XCORE.XR0B9.Q) v(XDUT.XCORE.XR0B10.Q) v(XDUT.XCORE.XR0B11.Q) v(XDUT.XCORE.XR9B0.Q) v(XDUT.XCORE.XR9B1.Q) v(XDUT.XCORE.XR9B2.Q) v(XDUT.XCORE.XR9B3.Q) v(XDUT.XCORE.XR9B4.Q) v(XDUT.XCORE.XR9B5.Q) v(XDUT.XCORE.XR9B6.Q) v(XDUT.XCORE.XR9B7.Q) v(XDUT.XCORE.XR9B8.Q) v(XDUT.XCORE.XR9B9.Q) v(XDUT.XCORE.XR9B10.Q) v(XDUT.XCORE.XR9B11.Q) v(XDUT.XCORE.XR0P0.Q) v(XDUT.XCORE.XR0P1.Q) v(XDUT.XCORE.XR0P2.Q) v(XDUT.XCORE.XR0P3.Q) v(XDUT.XCORE.XR9P0.Q) v(XDUT.XCORE.XR9P1.Q) v(XDUT.XCORE.XR9P2.Q) v(XDUT.XCORE.XR9P3.Q)
+wrdata out.txt v(CLK) v(XDUT.XCORE.XR0.XB0.Q) v(XDUT.XCORE.XR0.XB1.Q) v(XDUT.XCORE.XR0.XB2.Q) v(XDUT.XCORE.XR0.XB3.Q) v(XDUT.XCORE.XR0.XB4.Q) v(XDUT.XCORE.XR0.XB5.Q) v(XDUT.XCORE.XR0.XB6.Q) v(XDUT.XCORE.XR0.XB7.Q) v(XDUT.XCORE.XR0.XB8.Q) v(XDUT.XCORE.XR0.XB9.Q) v(XDUT.XCORE.XR0.XB10.Q) v(XDUT.XCORE.XR0.XB11.Q) v(XDUT.XCORE.XR9.XB0.Q) v(XDUT.XCORE.XR9.XB1.Q) v(XDUT.XCORE.XR9.XB2.Q) v(XDUT.XCORE.XR9.XB3.Q) v(XDUT.XCORE.XR9.XB4.Q) v(XDUT.XCORE.XR9.XB5.Q) v(XDUT.XCORE.XR9.XB6.Q) v(XDUT.XCORE.XR9.XB7.Q) v(XDUT.XCORE.XR9.XB8.Q) v(XDUT.XCORE.XR9.XB9.Q) v(XDUT.XCORE.XR9.XB10.Q) v(XDUT.XCORE.XR9.XB11.Q) v(XDUT.XCORE.XR0.XP0.Q) v(XDUT.XCORE.XR0.XP1.Q) v(XDUT.XCORE.XR0.XP2.Q) v(XDUT.XCORE.XR0.XP3.Q) v(XDUT.XCORE.XR9.XP0.Q) v(XDUT.XCORE.XR9.XP1.Q) v(XDUT.XCORE.XR9.XP2.Q) v(XDUT.XCORE.XR9.XP3.Q)
 .endc
 .end

@@ -89,19 +89,22 @@ signoff/pending until then.
    * - D12 SLEEP rising at the sampling edge still split a write
      - SLEEP's rise delayed by four always-on delay gates (1.7 ns at ss_cold, 1.2 ns at ff_hot) into the
        BUSY-gated latch; the command register refuses a command on the undelayed SLEEPB
-     - header block bench (delay and BUSY hold); the sweep bench sleep_edge is not built yet
+     - header block bench (delay and BUSY hold); the sweep bench benches/sleep_edge.sp (SLEEP's rise from
+       0.3 ns before to 1 ns after a write's edge, 27 points) by `signoff sim` at ss_cold and ff_hot
      - BLOCK PASS at ss_cold, tt and ff_hot; the sleep bench's case (SLEEP 0.2 ns after the edge) kept
-       the write whole at ff_hot (run A1); the sweep is not run yet (pending D12)
+       the write whole at ff_hot (run A1); split_words 0 at ss_cold and ff_hot (notes/race_benches.md);
+       sf_cold not run and the sweep not in the sign-off yet for its run time (pending D12)
    * - D13 the first edge after the release could take a command too early
      - READY (kompa_timing) rises once the first precharge after the release has brought the replica
        lines up; READY and SLEEPB gate WE and SE ahead of the command registers (kompa_top), so an
        earlier edge is refused whole
      - kompa_timing_tb at five corners (READY 1.3 to 2.3 ns after RSTB with stand-in replica lines); the
        search bench's wake at ss_cold (READY 7.5 ns after SLEEP falls, the first edge 20 ns after);
-       the sweep bench wake_edge is not built yet
+       the sweep bench benches/wake_edge.sp (first edge at t0 -1 to +5 ns, writes and searches) by
+       `signoff sim` at ss_cold and ff_hot
      - BLOCK PASS at five corners; the wake bench (run A1): READY 4.5 (ff_hot) to 7.6 ns (ss_cold) after
        SLEEP falls, the first search at t0 + 20 ns right at every corner; the sweep is not run yet
-       (pending D13)
+       (pending D13); wake_edge errors 0 at ss_cold and ff_hot, not in the sign-off yet
    * - D14 the K drivers idled high against the K clamps
      - kompa_sldrv drives every K line low while RSTB is low (KENB = NOR(KEN, not RSTB), the key registers
        reset to 0); kompa_wrdrv does the same for every BL
@@ -113,8 +116,11 @@ signoff/pending until then.
    * - D15 a .ic preload could make a lost write look like a good one
      - the search bench's .ic preload sets each word to the complement of its first write (data XOR FFF,
        code XOR 1111); across the pattern each parameter bit is written both ways
-     - tests/test_cases.py::test_search_preload_is_the_complement_of_each_first_write
-     - passes; the transistor result is search_typical's
+     - tests/test_cases.py::test_search_preload_is_the_complement_of_each_first_write; the sleep bench's
+       word 6, the race benches' word 6 and the core block bench's row 5 start at the complement of what
+       they write
+     - passes; the transistor results are search_typical's, sleep_last_write's (run A1: preloaded 0x277,
+       read back 0xD88) and the race benches' (every taken write read back whole)
    * - D16 the 7T set phase stalls statically at ss_cold
      - kompa_cell7 and kompa_cell7r take the Q-side pull-down's source from the row line WG; the header's
        WG drivers (WG = not WS, on VDD) raise it while WS is low and hold it at VSS in reset and sleep

@@ -200,6 +200,20 @@ def sleep():
     write("sleep", stim, info)
 
 
+def core():
+    # kompa_core_tb's contents: two empty words, a duplicate (words 3 and 11), the D6 neighbours 0x001 and
+    # 0x002, and row 5 at the complement of the 0x3C0 that the bench writes (design review D15)
+    words = [0x000, 0xFFF, 0x5A5, 0x00F, 0x007, 0x3C0 ^ 0xFFF, 0x001, 0x002, 0xAAA, 0x555, 0x000, 0x00F,
+             0x1E3, 0x749, 0x6B9, 0x79C]
+    valid = [w not in (2, 10) for w in range(16)]
+    codes = [kc.popcount(v) if ok else kc.EMPTY for v, ok in zip(words, valid)]
+    codes[5] = kc.popcount(0x3C0) ^ kc.EMPTY
+    ic = kc.cell_contents(words, codes, "xc")
+    text = "* kompa_core_tb contents: written by scripts/gen_cases.py (generated; do not edit, run make cases)\n"
+    text += "".join(f".ic {' '.join(ic[i:i + 4])}\n" for i in range(0, len(ic), 4))
+    (OUT / "core_contents.sp").write_text(text)
+
+
 MARGIN_FIRST = 12e-9  # the margin bench runs 60 times a row: its one edge comes as soon as the macro is awake (RSTB by 7 ns at ss_cold)
 
 
@@ -239,5 +253,5 @@ def write_run():
 
 
 if __name__ == "__main__":
-    for make in (search, access, power, wake, sleep, margin, write_run):
+    for make in (search, access, power, wake, sleep, margin, write_run, core):
         make()

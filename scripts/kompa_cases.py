@@ -165,16 +165,22 @@ def checker(cycles, t_first=T_FIRST, macro=None, read_after=18e-9):
     return "\n".join(lines) + "\n"
 
 
+def cell_contents(words, codes, core):
+    """.ic terms for both storage nodes of every cell of the core instance named core (a stored 1 at 1.0 V)."""
+    ic = []
+    for w in range(WORDS):
+        cells = [(f"b{b}", (words[w] >> b) & 1) for b in range(BITS)] + [(f"p{j}", (codes[w] >> j) & 1) for j in range(PBITS)]
+        for name, q in cells:
+            ic.append(f"v({core}.xr{w}.x{name}.q)={1.0 if q else 0} v({core}.xr{w}.x{name}.qb)={0 if q else 1.0}")
+    return ic
+
+
 def initial_contents(words, codes, dut="xdut"):
     """.ic lines that set both storage nodes of every array cell (power-up state or a preloaded pattern).
     The benches start with `uic` (no operating point: on the whole macro it took longer than the run), so
     every other node starts at 0 V. A stored 1 starts at 1.0 V, above every corner's trip point and below
     every corner's supply; the cell's own latch takes it to the rail."""
-    ic = []
-    for w in range(WORDS):
-        cells = [(f"b{b}", (words[w] >> b) & 1) for b in range(BITS)] + [(f"p{j}", (codes[w] >> j) & 1) for j in range(PBITS)]
-        for name, q in cells:
-            ic.append(f"v({dut}.xcore.xr{w}{name}.q)={1.0 if q else 0} v({dut}.xcore.xr{w}{name}.qb)={0 if q else 1.0}")
+    ic = cell_contents(words, codes, f"{dut}.xcore")
     # The always-on domain as after a long sleep (every bench starts asleep): latch set, header gate high,
     # SLEEP's delay chain high, WS at VDD and WG at VSS in every row, the input buffers (benches/kompa_dut.sp)
     # at their inputs' levels. From 0 V these nodes started the runs through a regenerative event that

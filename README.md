@@ -41,7 +41,7 @@ searches at 0.20 mW at tt. Access at ss_cold is 11.6 ns against 8 ns and is not 
 
 A write first raises the row's WG and drops its WS, so every data cell of the row sets to 1 with no
 ratioed fight (design review D16), then BL writes the zeros. The blocks and their ports are listed in
-doc/blocks.md, which also says which files are still written by a generator.
+doc/blocks.md.
 
 ## Results
 
@@ -77,8 +77,9 @@ access, power and sleep benches of commit 9bf18d7, each run with `ngspice -b` in
 with `python3 benches/post.py BENCH FOLDER`, with two to eight ngspice runs on the machine. Analysis times:
 wake 155 to 185 s a corner (63 simulated ns), access at ss_cold 305 s (121 ns), power at tt 2,121 s
 (663 ns), sleep at ff_hot 3,882 s (2,761 ns, 2.06 us of it asleep with the clock running). The blocks
-kompa_fa, kompa_popcount, kompa_sldrv, kompa_wrdrv and kompa_encoder were rewritten by hand after A1;
-netgen finds each equal to the file A1 ran. A1F, the wake deck at tt on a copy of commit 0dab4c5 with
+kompa_fa, kompa_popcount, kompa_sldrv, kompa_wrdrv, kompa_encoder and kompa_core were rewritten by hand
+after A1; netgen (and, for kompa_core, a flattened comparison of its 467 cells and capacitors) finds each
+equal to the file A1 ran. A1F, the wake deck at tt on a copy of commit 0dab4c5 with
 the planted fault applied (3 minutes). The wake figure's t0 is SLEEP's 50% at the pin; the bench starts
 asleep with VDDP held at 0 V by a bench switch until 1 ns before.
 
@@ -129,7 +130,7 @@ requirements.txt):
 
     make search     # the main job: writes and searches the fixed-seed pattern at tt, one line a cycle
                     # (key, flags, address) against the expected; about 30 to 50 minutes
-    make test       # the tests (cases, generated files, every block bench at tt) with pytest, then
+    make test       # the tests (cases, every block bench at tt) with pytest, then
                     # the whole sign-off as its own step (`signoff run signoff/kompa.toml`), whose exit
                     # code is the target's; .ci/run calls it
 
@@ -162,11 +163,11 @@ OPEN: what failed is on the pending list.
 
 | folder | what |
 |---|---|
-| spice/ | one block a file, and kompa_top (doc/blocks.md says which are still written by scripts/gen/) |
+| spice/ | one hand-written block a file, and kompa_top |
 | benches/ | search.sp, access.sp, wake.sp, sleep.sp and power.sp, the benches signed off; kompa_dut.sp (the macro as every bench instantiates it), post.py (figures from waveforms); margin.sp and write.sp are drafts of the first attempt, not in the sign-off configuration |
 | benches/blocks/ | a block bench for each block, each deciding BLOCK PASS or BLOCK FAIL, and kompa_vddp_sleep.sp (the long-sleep level of VDDP) |
 | signoff/ | kompa.toml (the configuration), kompa.limits.toml (the locked specification), pending |
-| scripts/ | kompa_cases.py (the macro's function and stimulus), gen_cases.py, runblock, gen/ (the generator of kompa_core and its block bench) |
+| scripts/ | kompa_cases.py (the macro's function and stimulus), gen_cases.py (the benches' stimuli, expected results and the core bench's contents), runblock |
 | tests/ | pytest tests; cases/ (generated bench inputs), faults/ (planted faults) |
 | doc/ | blocks.md (ports), design_review.rst (the review table: findings D1 to D23 and what answers them) |
 | notes/ | one short note for each design failure met, with its cause and fix |

@@ -1,7 +1,6 @@
 # KOMPA-MATCH blocks and their ports
 
-One block a file under spice/. Every block is hand-written except kompa_core, which is still written by
-scripts/gen/array/gen_core.py (`make gen`, scripts/gen/all.py) and says so in its first line. Buses are spelled out bit by bit with
+One hand-written block a file under spice/. Buses are spelled out bit by bit with
 the bit number appended (D0 is the least significant bit). Supplies come last in every port list.
 
 Supplies: VDD is the always-on supply (array, row write supplies WS, always-on gates); VDDP is the
@@ -20,7 +19,7 @@ chain's foot, so a break at bit 0 is the worst case for match-line droop (design
 | kompa_cell10r | BLP BLPB WL PSL PSLB PML G VDD VSS | replica parameter cell: the storage gates of both stacks are G (VDD in one cell of the replica row, VSS in the other three), so exactly one stack conducts for any count. |
 | kompa_sense | DML FOOT PML PREB FEN SAE REF SLP HITN MISSN VDDP VSS | per row: PMOS precharge of DML and PML while PREB is low; chain foot FOOT-VSS enabled by EN = PML and FEN; StrongARM latch comparing DML with REF while SAE is high, both outputs high while SAE is low; HITN falls when DML < REF, MISSN when DML > REF. Clamps DML and PML to VSS while SLP is high. |
 | kompa_sense_r | DML FOOT PML PREB FEN SAE REF SLP HITN MISSN VDDP VSS | replica sense: the same, with the EN gate's PML input tied to VDDP (the foot follows FEN alone, through the same gate). |
-| kompa_core | BL0..11 BLP0..3 BLPB0..3 K0..11 PSL0..3 PSLB0..3 WL0..15 WS0..15 WG0..15 PREB FEN SAE REF SLP HITN0..15 MISSN0..15 RPML RDML VDD VDDP VSS | 16 word rows (12 kompa_cell7, 4 kompa_cell10, kompa_sense) and the replica row (12 kompa_cell7r, 4 kompa_cell10r, kompa_sense_r; its WL and WG at VSS, WS at VDD). Chain: DML - bit 11 - ... - bit 0 - FOOT. RPML and RDML are the replica row's PML and DML. Holds the estimated wire loads. |
+| kompa_core | BL0..11 BLP0..3 BLPB0..3 K0..11 PSL0..3 PSLB0..3 WL0..15 WS0..15 WG0..15 PREB FEN SAE REF SLP HITN0..15 MISSN0..15 RPML RDML VDD VDDP VSS | 16 instances of the word row kompa_core_row (12 kompa_cell7, 4 kompa_cell10, kompa_sense; cells XB0..11, XP0..3 in instances XR0..15) and the replica row (12 kompa_cell7r, 4 kompa_cell10r, kompa_sense_r; its WL and WG at VSS, WS at VDD). Chain: DML - bit 11 - ... - bit 0 - FOOT. RPML and RDML are the replica row's PML and DML. Holds the estimated wire loads. |
 | kompa_fa | A B CI S CO VDDP VSS | static mirror full adder (28T). |
 | kompa_popcount | D0..11 VALID WE C0..3 VDDP VSS | ones count of D from kompa_fa; C = 1111 when WE=1 and VALID=0. |
 | kompa_sldrv | KD0..11 CR0..3 KEN PSEN RSTB K0..11 PSL0..3 PSLB0..3 VDDP VSS | K = KD while KEN=1 or RSTB=0 (the key registers are then reset, so every K is low in reset: design review D14), else all ones; PSL = CR and PSLB = not CR while PSEN=1, else all zeros. |
