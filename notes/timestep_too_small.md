@@ -146,6 +146,12 @@ the wake bench stopped at fs_hot (items 9 and 10; signoff/pending). The cause is
     Fix: the benches keep ngspice's own trtol (7) (signoff/pending, trtol); run S7 ran the whole pattern
     with it and the buffers at every corner (README).
 
+16. The hand-written kompa_core_tb drives its K lines from B sources that take each bit of a KEY node
+    with floor(). With KEY stepping to the next key at the instant KEN rose, the sources switched at every
+    integer KEY passed through during its 0.1 ns ramp, and the run crawled at steps of about 1e-13 s
+    after 32 ns. Fix: KEY and COUNT change 5 ns before KEN rises, while every K line is held high
+    whatever KEY is; the bench then takes 3 minutes at tt.
+
 Fix now: the benches take Gear with ngspice's own trtol (7) and chgtol (1e-14) and a 100 ps largest step
 (benches/kompa_dut.sp), start the always-on domain and the input buffers from their asleep levels (item
 14), and the SAE and FEN margins and the write phases use the kit's delay gates. The runs that show it at
