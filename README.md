@@ -62,7 +62,7 @@ the table.
 | sleep_retention: words not found alone after the wake, plus neighbour-key hits | 0 | 0 over 16 words and 16 same-count neighbour keys | ff_hot | A1 | met |
 | sleep_last_write (project): the word written at the edge before SLEEP rose | 0 | 0 (preloaded 0x277, written and read back 0xD88) | ff_hot | A1 | met |
 | active_power: 32 random searches at 50 MHz into 10 fF | at most 0.3 mW | 0.202 mW (4.04 pJ a search), errors 0 | tt | A1 | met |
-| planted fault tests/faults/popcount_stuck.patch (count bit 1 stuck at 0) | must fail wake | the first search (0x6B1, count 6) misses word 5, t_wake_ns 46.80 at tt (A1F); caught at the wake row's corners in C2 | tt, every | A1F, C2 | caught |
+| planted fault tests/faults/popcount_stuck.patch (count bit 1 stuck at 0) | must fail wake | the first search (0x6B1, count 6) misses word 5, t_wake_ns 46.80 at tt (A1F); caught at the wake row's corners in C3 | tt, every | A1F, C3 | caught |
 | model_energy, model_fraction, test_bench, test_transistor, flow_setup, flow_hold, flow_drc | | | | | not built yet (third milestone) |
 
 Runs: S7, copies of the decks that `signoff sim signoff/kompa.toml search --corner C` writes, with the
@@ -83,12 +83,13 @@ equal to the file A1 ran. A1F, the wake deck at tt on a copy of commit 0dab4c5 w
 the planted fault applied (3 minutes). The wake figure's t0 is SLEEP's 50% at the pin; the bench starts
 asleep with VDDP held at 0 V by a bench switch until 1 ns before.
 
-C2, the clean-clone CI run of commit 7ce06d5 (`bash .ci/run` with CI=true, an empty HOME and no standard
-input): pytest passed, and `signoff run` met search_typical, search_corners, search_count, wake, sleep_current,
-sleep_retention, sleep_last_write and active_power and caught the fault on the wake row, in 82.2 minutes
-(the spec's runs side by side 4,504 s, the fault's reruns 206 s). It ended SIGNOFF FAIL on wake_start
-alone: its 1.15 mV at ff_hot looked to signoff like a figure not printed in mV, and the wake bench now
-says it is (as_printed). The whole CI has not been rerun since.
+C3, the clean-clone CI run of commit 490be45 (`bash .ci/run` with CI=true, an empty HOME and no standard
+input, shared/ beside it): 18 tests passed, and `signoff run` ended SIGNOFF OPEN with search_typical,
+search_corners, search_count, wake, wake_start, sleep_current (and its stretch row), sleep_retention,
+sleep_last_write and active_power met and the fault caught on the wake row, in 78.8 minutes (the spec's
+runs side by side 4,317 s, the fault's reruns 207 s). C2, the same run of commit 7ce06d5, ended SIGNOFF
+FAIL on wake_start alone (signoff took its 1.15 mV for a figure not printed in mV; the wake bench now says
+it is).
 
 C1, the clean-clone CI run of commit 0f25cd3 (`bash .ci/run` with CI=true, an empty HOME and no standard
 input, in a fresh clone with shared/ beside it): 19 tests passed, `signoff run` ended SIGNOFF OPEN with
