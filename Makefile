@@ -4,7 +4,7 @@ PY ?= python3
 CONFIG := signoff/kompa.toml
 CORNER ?= tt
 
-.PHONY: setup cases search bench blocks test signoff pending clean
+.PHONY: setup cases search bench margin blocks test signoff pending clean
 
 setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is missing"; exit 1; }
@@ -24,6 +24,11 @@ search: setup
 # one bench at one corner while working: make bench BENCH=access CORNER=ss_cold
 bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the margin bench's 30 mismatch samples at ff_hot and ss_cold (outside the CI's run: signoff/kompa_margin.toml)
+margin: setup
+	signoff sim signoff/kompa_margin.toml margin --corner ff_hot
+	signoff sim signoff/kompa_margin.toml margin --corner ss_cold
 
 # every block bench at tt
 blocks: setup

@@ -214,15 +214,19 @@ def core():
     (OUT / "core_contents.sp").write_text(text)
 
 
-MARGIN_FIRST = 12e-9  # the margin bench runs 60 times a row: its one edge comes as soon as the macro is awake (RSTB by 7 ns at ss_cold)
+MARGIN_FIRST = 12e-9  # the margin bench runs 60 times a row: its first edge comes as soon as the macro is awake (RSTB by 7 ns at ss_cold)
 
 
 def margin():
-    # Design review D6 and D8: match row 0 stores 0x002, row 1 stores 0x001 (count 1, the break at bit 0 next
-    # to the foot); the key 0x002 drops eleven K lines. The other rows hold other counts or are empty.
+    # Design review D6, D8 and D22: rows 0 to 3 hold 0x002, 0x001, 0x800 and 0x400 (all count 1). The
+    # measured searches are 0x002 (row 0 matches, row 1 breaks next to the foot) and 0x400 (row 3 matches,
+    # row 2 breaks next to DML). Each follows a search of 0x010, which hits no word, so every latch decides
+    # with its flag cleared, the state in which the bench takes its offset (notes/margin_bench.md). The
+    # first 0x010 also clears the wake transient. The other rows hold other counts or are empty. CLK stays
+    # high after the last edge, so that REF and the enables hold while the bench takes the offsets.
     seed = 7005
     rng = random.Random(seed)
-    words = [0x002, 0x001]
+    words = [0x002, 0x001, 0x800, 0x400]
     while len(words) < 16:
         v = rng.randrange(1 << 12)
         if kc.popcount(v) != 1:
@@ -230,9 +234,18 @@ def margin():
     valid = [True] * 16
     valid[7] = valid[12] = False
     m, codes = preloaded(words, valid)
-    cycles = [("S", 0x002)]
+    cycles = [("S", 0x010), ("S", 0x002), ("S", 0x010), ("S", 0x400)]
     stim = kc.stimulus(cycles, t_first=MARGIN_FIRST,
-                       title="margin: one search of 0x002 against 0x002 (row 0) and 0x001 (row 1)")
+                       title="margin: searches of 0x010, 0x002, 0x010 and 0x400 over rows 0 to 3 = 0x002, 0x001, 0x800, 0x400")
+    steps = []
+    for k in range(len(cycles)):
+        t = kc.edge_time(k, MARGIN_FIRST) - kc.EDGE / 2
+        steps.append((t, 1))
+        if k < len(cycles) - 1:
+            steps.append((t + kc.PERIOD / 2, 0))
+    lines = stim.split("\n")
+    lines[1] = f"VCLK CLK 0 pwl({kc.pwl(steps)})"
+    stim = "\n".join(lines)
     stim += kc.initial_contents(words, codes)
     write("margin", stim, {"bench": "margin", "seed": seed, "t_first_ns": MARGIN_FIRST * 1e9,
                            "cycles": cycle_info(cycles, MARGIN_FIRST, m)})
