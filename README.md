@@ -11,7 +11,7 @@ while the array keeps its contents; it searches correctly within tens of nanosec
 Status: the first milestone is closed on the schematic, and every transistor row of the second milestone
 has its bench. The whole macro in transistors writes and searches its fixed-seed pattern at all five
 corners, wakes within 32 ns at every corner, sleeps at 0.80 uA at ff_hot with its contents intact,
-searches at 0.20 mW at tt, and keeps a sense margin above 418 mV over the mismatch samples run so far.
+searches at 0.20 mW at tt, and keeps a sense margin above 409 mV over the mismatch samples run so far.
 Access at ss_cold is 11.6 ns against 8 ns and is not met. The margin bench runs outside the CI for its
 cost. Nothing is drawn yet.
 
@@ -57,7 +57,7 @@ the table.
 | search_count (project): searches the pattern made | at least 32 | 33 | tt | S7 | met |
 | search_corners: the same pattern at every corner, extracted array | 0 | 0 errors at tt, ss_cold, ff_hot, sf_cold and fs_hot, each over the whole pattern | every | S7 | met on the schematic; the extracted array waits for the layout (pending key layout) |
 | access_slow: CLK to the last hit flag settled, ss_cold, extracted | at most 8 ns | 11.63 ns (HITANY and HITADDR 11.94 ns), errors 0 | ss_cold | A1 | not met after three recorded attempts (notes/access_time.md) |
-| sense_margin: match line against REF at each latch's decision, less its offset, worst of the samples | at least 120 mV | 487.9 mV (ff_hot), 418.2 mV (ss_cold), six mismatch samples a corner, flags right in each | ff_hot, ss_cold | M3 | met where run; the specification's 30 samples a corner are not run, and the bench is outside the CI (pending) |
+| sense_margin: match line against REF at each latch's decision, less its offset, worst of the samples | at least 120 mV | 470.4 mV (ff_hot), 409.4 mV (ss_cold), twelve mismatch samples a corner, flags right in each | ff_hot, ss_cold | M4 | met where run; samples 13 to 30 a corner are not run, and the bench is outside the CI (pending) |
 | wake: SLEEP falling to the first correct flags | at most 40 ns | 26.78, 31.89, 24.99, 29.47, 25.83 ns | tt, ss_cold, ff_hot, sf_cold, fs_hot | A1 | met |
 | wake_start (project): VDDP when SLEEP falls | at most 50 mV | 0.31, 0.74, 1.15, 0.15, 0.39 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot | A1 | met |
 | sleep_current: mean supply current over the last microsecond of a 2.06 us sleep | at most 2 uA (stretch 1 uA) | 0.80 uA | ff_hot | A1 | met, stretch met |
@@ -85,9 +85,10 @@ equal to the file A1 ran. A1F, the wake deck at tt on a copy of commit 0dab4c5 w
 the planted fault applied (3 minutes). The wake figure's t0 is SLEEP's 50% at the pin; the bench starts
 asleep with VDDP held at 0 V by a bench switch until 1 ns before.
 
-M3, `signoff sim signoff/kompa_margin.toml margin --corner C --samples 6` at ff_hot and ss_cold on the
-work tree of this commit's margin bench, six runs side by side with two other ngspice runs on the
-machine: about 7.8 minutes a sample at ff_hot and 6.8 at ss_cold (118.7 simulated ns). The bench and its
+M4, `signoff sim signoff/kompa_margin.toml margin --corner C --samples 12` at ff_hot and ss_cold with
+the margin bench of commit 7b70279, eight runs side by side with two other ngspice runs on the machine:
+about 8 minutes a sample at ff_hot and 7 at ss_cold (118.7 simulated ns). Its samples 1 to 6 gave the
+same margin_mv to the last digit as run M3, the same command with --samples 6. The bench and its
 offset measurement are described in notes/margin_bench.md.
 
 C3, the clean-clone CI run of commit 490be45 (`bash .ci/run` with CI=true, an empty HOME and no standard

@@ -36,6 +36,18 @@ and margin_mv is the smallest of the eight. A TRIP at the end of its 80 mV reach
 Before each trial a decision with DML 100 mV above REF clears the flags. The trial therefore starts in the
 state that every measured decision starts in, because each measured search follows one that hit nothing.
 
+## Results
+
+Run M4 (`--samples 12`, commit 7b70279), flags right in every sample:
+
+| corner | margin_mv | foot row (D6) | top row (D22) | offsets after a miss |
+|---|---|---|---|---|
+| ff_hot | 470.4 to 498.4 mV | at least 476.2 mV | at least 533.4 mV | -54.3 to -1.8 mV |
+| ss_cold | 409.4 to 434.8 mV | at least 410.2 mV | at least 422.8 mV | -23.1 to 22.1 mV |
+
+The offsets at ff_hot all favour a miss, where the latch alone spreads about zero, which is the flag
+latch's load (item 1 below).
+
 ## Failures met while writing it
 
 1. The offsets landed within 0.6 mV of a value the approximation had already tried (0, -40, -20, -10,
