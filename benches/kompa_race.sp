@@ -1,12 +1,15 @@
 * kompa_race sleep and wake race fixture
 * kompa_top cut down to what takes part in a write, a search, a sleep and a wake: the header, the command,
 * address and data registers with their READY and SLEEPB gating, the timing block, the decoder, the write
-* and search-line drivers, the encoder, word rows 0 and 6 with their sense blocks and the replica row. The
-* macro costs too much for a sweep of 27 runs, and the other 14 rows only load the shared lines, so each of
-* their lines carries the same devices lumped by m and the core's wire estimate. The popcount is left out,
-* because its inputs settle long before any edge here: the count C comes from the bench.
+* drivers, word rows 0 and 6 with their sense blocks and the replica row, and for a bench that searches the
+* search-line drivers and the encoder. The macro costs too much for a sweep of 27 runs, and the other 14
+* rows only load the shared lines, so each of their lines carries the same devices lumped by m and the
+* core's wire estimate. The popcount is left out, because its inputs settle long before any edge here: the
+* count C comes from the bench.
 * Row 6 is the word under test. Row 0 is where the reset address points, so a write cut by the reset
 * would land there; it also serves as a same-count miss in a search.
+* The including deck sets race_search. A bench that only writes sets it to 0, which leaves out a fifth of
+* the devices and holds the search lines and the flag inputs low, as the reset does.
 
 * one word row with its sense block and wire loads
 .subckt kompa_race_row BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BLP0 BLP1 BLP2 BLP3
@@ -118,13 +121,60 @@ CPC9 D9 VSS 3f
 CPC10 D10 VSS 3f
 CPC11 D11 VSS 3f
 
-* phases, drivers, decoder, flags
+* phases, write drivers, decoder
 XTIM CLKB SRCH WRT RSTB RPML RDML PREB KEN PSEN FEN SAE WLEN WSEN BLEN BLDEN REF BUSY READY VDDP VSS kompa_timing
-XSLD KD0 KD1 KD2 KD3 KD4 KD5 KD6 KD7 KD8 KD9 KD10 KD11 CR0 CR1 CR2 CR3 KEN PSEN RSTB K0 K1 K2 K3 K4 K5 K6 K7 K8 K9 K10 K11 PSL0 PSL1 PSL2 PSL3 PSLB0 PSLB1 PSLB2 PSLB3 VDDP VSS kompa_sldrv
 XWRD KD0 KD1 KD2 KD3 KD4 KD5 KD6 KD7 KD8 KD9 KD10 KD11 CR0 CR1 CR2 CR3 BLEN BLDEN RSTB BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BLP0 BLP1 BLP2 BLP3 BLPB0 BLPB1 BLPB2 BLPB3 VDDP VSS kompa_wrdrv
 XDEC A0 A1 A2 A3 WLEN WSEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WSD0 WSD1 WSD2 WSD3 WSD4 WSD5 WSD6 WSD7 WSD8 WSD9 WSD10 WSD11 WSD12 WSD13 WSD14 WSD15 VDDP VSS kompa_decoder
+
+* search-line drivers and flags
+.if (race_search == 1)
+XSLD KD0 KD1 KD2 KD3 KD4 KD5 KD6 KD7 KD8 KD9 KD10 KD11 CR0 CR1 CR2 CR3 KEN PSEN RSTB K0 K1 K2 K3 K4 K5 K6 K7 K8 K9 K10 K11 PSL0 PSL1 PSL2 PSL3 PSLB0 PSLB1 PSLB2 PSLB3 VDDP VSS kompa_sldrv
 * Hold the flags of the absent rows with both sense outputs high, their reset state.
 XENC HITN0 VDDP VDDP VDDP VDDP VDDP HITN6 VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP MISSN0 VDDP VDDP VDDP VDDP VDDP MISSN6 VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP RSTB H0 H1 H2 H3 H4 H5 H6 H7 H8 H9 H10 H11 H12 H13 H14 H15 HANY HA0 HA1 HA2 HA3 VDDP VSS kompa_encoder
+.else
+* search lines and flag inputs held low
+RTK0 K0 VSS 1
+RTK1 K1 VSS 1
+RTK2 K2 VSS 1
+RTK3 K3 VSS 1
+RTK4 K4 VSS 1
+RTK5 K5 VSS 1
+RTK6 K6 VSS 1
+RTK7 K7 VSS 1
+RTK8 K8 VSS 1
+RTK9 K9 VSS 1
+RTK10 K10 VSS 1
+RTK11 K11 VSS 1
+RTPSL0 PSL0 VSS 1
+RTPSL1 PSL1 VSS 1
+RTPSL2 PSL2 VSS 1
+RTPSL3 PSL3 VSS 1
+RTPSLB0 PSLB0 VSS 1
+RTPSLB1 PSLB1 VSS 1
+RTPSLB2 PSLB2 VSS 1
+RTPSLB3 PSLB3 VSS 1
+RTH0 H0 VSS 1
+RTH1 H1 VSS 1
+RTH2 H2 VSS 1
+RTH3 H3 VSS 1
+RTH4 H4 VSS 1
+RTH5 H5 VSS 1
+RTH6 H6 VSS 1
+RTH7 H7 VSS 1
+RTH8 H8 VSS 1
+RTH9 H9 VSS 1
+RTH10 H10 VSS 1
+RTH11 H11 VSS 1
+RTH12 H12 VSS 1
+RTH13 H13 VSS 1
+RTH14 H14 VSS 1
+RTH15 H15 VSS 1
+RTHANY HANY VSS 1
+RTHA0 HA0 VSS 1
+RTHA1 HA1 VSS 1
+RTHA2 HA2 VSS 1
+RTHA3 HA3 VSS 1
+.endif
 
 * word rows 0 and 6
 XR0 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BLP0 BLP1 BLP2 BLP3 BLPB0 BLPB1 BLPB2 BLPB3 K0 K1 K2 K3 K4 K5 K6 K7 K8 K9 K10 K11 PSL0 PSL1 PSL2 PSL3 PSLB0 PSLB1 PSLB2 PSLB3

@@ -1,19 +1,21 @@
 KOMPA-MATCH sleep edge bench (design review D12)
 * A controller on the same CLK raises SLEEP near the edge that samples a write of word 6, which holds the
 * complement of the written word in every bit (old: data 0xA69, code 1001; new: data 0x596, code 0110).
-* SLEEP's rise at the bench source moves from 0.3 ns before that edge to 1 ns after it in 50 ps steps; each
-* point wakes from a long sleep, writes, sleeps, wakes again and reads every cell of words 6 and 0 at the
-* end. Word 6 must be wholly old or wholly new, word 0 (the reset address) wholly old. The fixture and its
-* reason are in kompa_race.sp.
+* SLEEP's rise at the bench source moves from 0.3 ns before that edge to 1 ns after it in 50 ps steps. Each
+* point wakes from a long sleep, writes and goes back to sleep, and every cell of words 6 and 0 is read
+* 0.5 ns after the reset has engaged, with the row clamped and its write supplies held by the always-on
+* drivers. Word 6 must be wholly old or wholly new, word 0 (the reset address) wholly old. The fixture and
+* its reason are in kompa_race.sp.
+.param race_search=0
 .include kompa_race.sp
 
-* first wake at 0.5 ns, the write's edge at tedge, back awake at tedge + 10.5 ns
+* first wake at 0.5 ns, the write's edge at tedge
 .param tedge=9
 VCLK CLK 0 pulse(0 {vdd} {(tedge-0.05)*1e-9} 0.1n 0.1n 9.9n 20n)
 VWE WE 0 pwl(0 0 {(tedge-2.05)*1e-9} 0 {(tedge-1.95)*1e-9} {vdd} {(tedge+1.95)*1e-9} {vdd} {(tedge+2.05)*1e-9} 0)
 VSE SE 0 0
 VVALID VALID 0 pwl(0 0 {(tedge-2.05)*1e-9} 0 {(tedge-1.95)*1e-9} {vdd})
-VSLEEP SLEEP 0 pwl(0 {vdd} 0.45n {vdd} 0.55n 0 {(tedge-0.05)*1e-9} 0 {(tedge+0.05)*1e-9} {vdd} {(tedge+10.45)*1e-9} {vdd} {(tedge+10.55)*1e-9} 0)
+VSLEEP SLEEP 0 pwl(0 {vdd} 0.45n {vdd} 0.55n 0 {(tedge-0.05)*1e-9} 0 {(tedge+0.05)*1e-9} {vdd})
 
 * address 6, data 0x596, count 6
 VADDR0 ADDR0 0 0
@@ -51,7 +53,7 @@ VC3 C3 0 0
 
 .control
 set num_threads=1
-save v(VDD) v(xdut.ready) v(xdut.rstb) v(xdut.xhdr.asleep)
+save v(VDD) v(xdut.ready) v(xdut.rstb) v(xdut.xhdr.asleep) v(xdut.slp)
 + v(xdut.xr6.xb0.q) v(xdut.xr6.xb1.q) v(xdut.xr6.xb2.q) v(xdut.xr6.xb3.q) v(xdut.xr6.xb4.q) v(xdut.xr6.xb5.q) v(xdut.xr6.xb6.q) v(xdut.xr6.xb7.q)
 + v(xdut.xr6.xb8.q) v(xdut.xr6.xb9.q) v(xdut.xr6.xb10.q) v(xdut.xr6.xb11.q) v(xdut.xr6.xp0.q) v(xdut.xr6.xp1.q) v(xdut.xr6.xp2.q) v(xdut.xr6.xp3.q)
 + v(xdut.xr0.xb0.q) v(xdut.xr0.xb1.q) v(xdut.xr0.xb2.q) v(xdut.xr0.xb3.q) v(xdut.xr0.xb4.q) v(xdut.xr0.xb5.q) v(xdut.xr0.xb6.q) v(xdut.xr0.xb7.q)
@@ -61,6 +63,8 @@ save v(VDD) v(xdut.ready) v(xdut.rstb) v(xdut.xhdr.asleep)
 compose old6 values 1 0 0 1 0 1 1 0 0 1 0 1 1 0 0 1
 compose old0 values 0 1 0 1 0 1 1 0 0 1 0 1 0 1 1 0
 let supply_set = @vdd[dc]
+let half_supply = 0.5*supply_set
+let tenth_supply = 0.1*supply_set
 set split = 0
 set moved = 0
 set taken = 0
@@ -70,21 +74,33 @@ foreach offset -0.30 -0.25 -0.20 -0.15 -0.10 -0.05 0.00 0.05 0.10 0.15 0.20 0.25
   * move SLEEP's rise, 9 ns being tedge
   let rise_start = (9 + $offset - 0.05)*1e-9
   let rise_end = rise_start + 0.1e-9
-  alter @vsleep[pwl] = [ 0 $&supply_set 0.45e-9 $&supply_set 0.55e-9 0 $&rise_start 0 $&rise_end $&supply_set 19.45e-9 $&supply_set 19.55e-9 0 ]
-  * steps of at most 100 ps, as in kompa_dut.sp
-  tran 0.1n 24n 0 0.1n uic
+  alter @vsleep[pwl] = [ 0 $&supply_set 0.45e-9 $&supply_set 0.55e-9 0 $&rise_start 0 $&rise_end $&supply_set ]
 
-  * check that the write could be taken and that the sleep and the wake happened
+  * run until the reset has held for 0.5 ns, with steps of at most 100 ps as in kompa_dut.sp
+  * A run whose reset never engages ends at 24 ns and is voided below.
+  stop when time gt 9n when v(xdut.rstb) lt $&tenth_supply
+  tran 0.1n 24n 0 0.1n uic
+  let reset_time = time[length(time) - 1]
+  let read_time = reset_time + 0.5e-9
+  delete all
+  if reset_time lt 23.9e-9
+    stop when time gt $&read_time
+    resume
+    delete all
+  end
+
+  * check that the write could be taken and that the sleep engaged and held
   let ready_at_edge = -1
-  let asleep_level = -1
-  let rstb_asleep = -1
+  let ready_time = -1
   meas tran ready_at_edge find v(xdut.ready) at=9n
-  meas tran asleep_level find v(xdut.xhdr.asleep) at=19.3n
-  meas tran rstb_asleep find v(xdut.rstb) at=19.4n
+  meas tran ready_time when v(xdut.ready)=$&half_supply rise=1
   let last = length(time) - 1
   let supply = v(VDD)[last]
-  let awake = v(xdut.rstb)[last] / supply
-  let sequence_ok = (ready_at_edge gt 0.75*supply) * (asleep_level gt 0.75*supply) * (rstb_asleep gt -0.5) * (rstb_asleep lt 0.1*supply) * (awake gt 0.9)
+  let held = (time[last] - reset_time) gt 0.45e-9
+  let asleep_level = v(xdut.xhdr.asleep)[last] / supply
+  let clamp_level = v(xdut.slp)[last] / supply
+  let reset_level = v(xdut.rstb)[last] / supply
+  let sequence_ok = (ready_at_edge gt 0.75*supply) * held * (asleep_level gt 0.75) * (clamp_level gt 0.75) * (reset_level lt 0.1)
 
   * count the cells that hold their old and their new value
   let bit = 0
@@ -108,7 +124,12 @@ foreach offset -0.30 -0.25 -0.20 -0.15 -0.10 -0.05 0.00 0.05 0.10 0.15 0.20 0.25
   set moved = "$&moved_now"
   set taken = "$&taken_now"
   set voided = "$&voided_now"
-  echo "sleep_edge: SLEEP at edge $offset ns: word 6 $&old6_count old $&new6_count new of 16, word 0 $&old0_count old, sequence ok $&sequence_ok"
+  let ready_after_wake = (ready_time - 0.5e-9)*1e9
+  let reset_after_edge = (reset_time - 9e-9)*1e9
+  echo "sleep_edge: SLEEP at edge $offset ns: word 6 $&old6_count old $&new6_count new of 16, word 0 $&old0_count old, READY at wake + $&ready_after_wake ns, reset at edge + $&reset_after_edge ns, sequence ok $&sequence_ok"
+  if sequence_ok lt 0.5
+    echo "sleep_edge: READY at edge $&ready_at_edge V, latch $&asleep_level, clamps $&clamp_level, reset $&reset_level of the supply, held $&held"
+  end
 end
 
 * print the figures only if every point ran the whole sequence

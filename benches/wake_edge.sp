@@ -2,9 +2,12 @@ KOMPA-MATCH wake edge bench (design review D13, D23)
 * The macro wakes from a long sleep, VDDP and the periphery at 0 V, and SLEEP falls at t0 = 2 ns (at the
 * bench source). The first CLK edge comes at t0 - 1, + 0.5, + 1.5, + 3 and + 5 ns. In the first set that
 * edge writes word 6 with the complement of its contents in every bit, and the word must end wholly old
-* or wholly new. In the second set it searches the key that word 6 holds, and 18 ns later HIT0, HIT6 and
-* HITANY must read all 0 (refused) or 0, 1, 1 (answered). Word 0 holds the same code and a word that
-* differs in bits 0 and 1, so it must miss on its chain. The fixture and its reason are in kompa_race.sp.
+* or wholly new. In the second set it searches the key that word 6 holds, and HIT0, HIT6 and HITANY must
+* read all 0 (refused) or 0, 1, 1 (answered). Word 0 holds the same code and a word that differs in bits 0
+* and 1, so it must miss on its chain. Cells and flags are read 1 ns after the edge's cycle has ended: CLK
+* low (a write or search starts only while it is high), BUSY low and the sense enables FEN and SAE off. The
+* fixture and its reason are in kompa_race.sp.
+.param race_search=1
 .include kompa_race.sp
 
 * bench switch: VDDP to ground through 1 ohm until 1 ns before SLEEP falls
@@ -56,12 +59,13 @@ VC3 C3 0 0
 
 .control
 set num_threads=1
-save v(VDD) v(HIT0) v(HIT6) v(HITANY) v(xdut.ready) v(xdut.rstb)
+save v(VDD) v(HIT0) v(HIT6) v(HITANY) v(xdut.ready) v(xdut.rstb) v(xdut.busy) v(xdut.fen) v(xdut.sae)
 + v(xdut.xr6.xb0.q) v(xdut.xr6.xb1.q) v(xdut.xr6.xb2.q) v(xdut.xr6.xb3.q) v(xdut.xr6.xb4.q) v(xdut.xr6.xb5.q) v(xdut.xr6.xb6.q) v(xdut.xr6.xb7.q)
 + v(xdut.xr6.xb8.q) v(xdut.xr6.xb9.q) v(xdut.xr6.xb10.q) v(xdut.xr6.xb11.q) v(xdut.xr6.xp0.q) v(xdut.xr6.xp1.q) v(xdut.xr6.xp2.q) v(xdut.xr6.xp3.q)
 + v(xdut.xr0.xb0.q) v(xdut.xr0.xb1.q) v(xdut.xr0.xb2.q) v(xdut.xr0.xb3.q) v(xdut.xr0.xb4.q) v(xdut.xr0.xb5.q) v(xdut.xr0.xb6.q) v(xdut.xr0.xb7.q)
 + v(xdut.xr0.xb8.q) v(xdut.xr0.xb9.q) v(xdut.xr0.xb10.q) v(xdut.xr0.xb11.q) v(xdut.xr0.xp0.q) v(xdut.xr0.xp1.q) v(xdut.xr0.xp2.q) v(xdut.xr0.xp3.q)
 let supply_set = @vdd[dc]
+let tenth_supply = 0.1*supply_set
 set errors = 0
 set taken = 0
 set voided = 0
@@ -95,15 +99,29 @@ foreach mode 0 1
   foreach delay -1 0.5 1.5 3 5 10
     * move the first rising edge, t0 being 2 ns
     let edge_start = (2 + $delay - 0.05)*1e-9
-    let stop_time = edge_start + 18e-9
+    let cycle_end = edge_start + 10.5e-9
+    let stop_time = edge_start + 19e-9
     alter @vclk[pulse] = [ 0 $&supply_set $&edge_start 0.1e-9 0.1e-9 9.9e-9 20e-9 ]
-    * steps of at most 100 ps, as in kompa_dut.sp
-    tran 0.1n $&stop_time 0 0.1n uic
 
-    * check that the macro is awake at the end
+    * run until CLK has fallen and BUSY, FEN and SAE are low, then 1 ns more
+    * Steps are of at most 100 ps, as in kompa_dut.sp. A run that never ends its cycle stops before the
+    * next edge and is voided below.
+    stop when time gt $&cycle_end when v(xdut.busy) lt $&tenth_supply when v(xdut.fen) lt $&tenth_supply when v(xdut.sae) lt $&tenth_supply
+    tran 0.1n $&stop_time 0 0.1n uic
+    delete all
+    let done_time = time[length(time) - 1]
+    let read_time = done_time + 1e-9
+    if done_time lt stop_time - 0.1e-9
+      stop when time gt $&read_time
+      resume
+      delete all
+    end
+
+    * check that the macro is awake and idle at the end
     let last = length(time) - 1
     let supply = v(VDD)[last]
-    let awake = (v(xdut.rstb)[last] gt 0.9*supply) * (v(xdut.ready)[last] gt 0.9*supply)
+    let ended = (time[last] - done_time) gt 0.95e-9
+    let awake = ended * (v(xdut.rstb)[last] gt 0.9*supply) * (v(xdut.ready)[last] gt 0.9*supply) * (v(xdut.busy)[last] lt 0.1*supply)
     let ready_time = -1
     meas tran ready_time when v(xdut.ready)=0.54 rise=1
 
@@ -121,7 +139,7 @@ foreach mode 0 1
       let bit = bit + 1
     end
 
-    * read the flags at the end, 18 ns after the edge
+    * read the flags at the end
     let hit0 = v(HIT0)[last] / supply
     let hit6 = v(HIT6)[last] / supply
     let hitany = v(HITANY)[last] / supply
@@ -145,7 +163,8 @@ foreach mode 0 1
     set taken = "$&taken_now"
     set voided = "$&voided_now"
     let ready_after_t0 = (ready_time - 2e-9)*1e9
-    echo "wake_edge: mode $mode, edge at t0 $delay ns: word 6 $&old6_count old $&new6_count new, word 0 $&old0_count old, flags $&hit0 $&hit6 $&hitany, READY at t0 + $&ready_after_t0 ns, awake $&awake"
+    let read_after_edge = (time[last] - edge_start)*1e9
+    echo "wake_edge: mode $mode, edge at t0 $delay ns, read at edge + $&read_after_edge ns: word 6 $&old6_count old $&new6_count new, word 0 $&old0_count old, flags $&hit0 $&hit6 $&hitany, READY at t0 + $&ready_after_t0 ns, awake $&awake"
   end
 end
 
@@ -155,7 +174,7 @@ if $voided = 0
   echo "commands_taken = $taken"
   echo "supply_v = $&supply"
 else
-  echo "wake_edge: $voided runs did not end awake or refused the edge after READY, no figure"
+  echo "wake_edge: $voided runs did not end awake and idle or refused the edge after READY, no figure"
 end
 .endc
 .end

@@ -91,6 +91,13 @@ about 8 minutes a sample at ff_hot and 7 at ss_cold (118.7 simulated ns). Its sa
 same margin_mv to the last digit as run M3, the same command with --samples 6. The bench and its
 offset measurement are described in notes/margin_bench.md.
 
+C4, the clean-clone CI run of commit e94faff (`bash .ci/run` with CI=true, an empty HOME and no standard
+input, shared/ beside it, two other ngspice runs on the machine for its first half): 18 tests passed, and
+`signoff run` ended SIGNOFF OPEN with the same rows met as in C3 and the fault caught, in 76.8 minutes
+(the spec's runs side by side 4,238 s, the fault's reruns 214 s). The commit after it changed only the
+race benches and their fixture (not in the sign-off configuration), signoff/kompa_margin.toml, notes, the
+README and signoff/pending.
+
 C3, the clean-clone CI run of commit 490be45 (`bash .ci/run` with CI=true, an empty HOME and no standard
 input, shared/ beside it): 18 tests passed, and `signoff run` ended SIGNOFF OPEN with search_typical,
 search_corners, search_count, wake, wake_start, sleep_current (and its stretch row), sleep_retention,
@@ -173,7 +180,7 @@ OPEN: what failed is on the pending list.
 | folder | what |
 |---|---|
 | spice/ | one hand-written block a file, and kompa_top |
-| benches/ | search.sp, access.sp, wake.sp, sleep.sp and power.sp, the benches signed off; margin.sp, run from signoff/kompa_margin.toml outside the CI (`make margin`); sleep_edge.sp and wake_edge.sp on the fixture kompa_race.sp; kompa_dut.sp (the macro as every bench instantiates it), post.py (figures from waveforms); write.sp is a draft of the first attempt, not in the sign-off configuration |
+| benches/ | search.sp, access.sp, wake.sp, sleep.sp and power.sp, the benches signed off; margin.sp, and sleep_edge.sp and wake_edge.sp on the fixture kompa_race.sp, run from signoff/kompa_margin.toml outside the CI (`make margin` for the first); kompa_dut.sp (the macro as every bench instantiates it), post.py (figures from waveforms); write.sp is a draft of the first attempt, not in the sign-off configuration |
 | benches/blocks/ | a block bench for each block, each deciding BLOCK PASS or BLOCK FAIL, and kompa_vddp_sleep.sp (the long-sleep level of VDDP) |
 | signoff/ | kompa.toml (the configuration), kompa.limits.toml (the locked specification), pending |
 | scripts/ | kompa_cases.py (the macro's function and stimulus), gen_cases.py (the benches' stimuli, expected results and the core bench's contents), runblock |
