@@ -97,8 +97,9 @@ signoff/pending until then.
      - header block bench (delay and BUSY hold); the sweep bench benches/sleep_edge.sp (SLEEP's rise from
        0.3 ns before to 1 ns after a write's edge, 27 points) by `signoff sim` at ss_cold and ff_hot
      - BLOCK PASS at ss_cold, tt and ff_hot; the sleep bench's case (SLEEP 0.2 ns after the edge) kept
-       the write whole at ff_hot (run A1); split_words 0 at ss_cold and ff_hot (notes/race_benches.md);
-       sf_cold not run and the sweep not in the sign-off yet for its run time (pending D12)
+       the write whole at ff_hot (run A1); split_words 0 at ss_cold, ff_hot and sf_cold (run S1,
+       notes/race_benches.md, the words read in sleep once the reset has engaged); 12.5 to 14 minutes a
+       corner, so the sweep runs from signoff/kompa_margin.toml and not in the CI yet (pending D12)
    * - D13 the first edge after the release could take a command too early
      - READY (kompa_timing) rises once the first precharge after the release has brought the replica
        lines up; READY and SLEEPB gate WE and SE ahead of the command registers (kompa_top), so an
@@ -108,8 +109,9 @@ signoff/pending until then.
        the sweep bench benches/wake_edge.sp (first edge at t0 -1 to +5 ns, writes and searches) by
        `signoff sim` at ss_cold and ff_hot
      - BLOCK PASS at five corners; the wake bench (run A1): READY 4.5 (ff_hot) to 7.6 ns (ss_cold) after
-       SLEEP falls, the first search at t0 + 20 ns right at every corner; the sweep is not run yet
-       (pending D13); wake_edge errors 0 at ss_cold and ff_hot, not in the sign-off yet
+       SLEEP falls, the first search at t0 + 20 ns right at every corner; the sweep (run W1): errors 0 at
+       ss_cold and ff_hot, the edges before READY refused whole; 5 and 8 minutes a corner, run from
+       signoff/kompa_margin.toml and not in the CI yet (pending D13)
    * - D14 the K drivers idled high against the K clamps
      - kompa_sldrv drives every K line low while RSTB is low (KENB = NOR(KEN, not RSTB), the key registers
        reset to 0); kompa_wrdrv does the same for every BL

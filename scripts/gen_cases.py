@@ -235,17 +235,8 @@ def margin():
     valid[7] = valid[12] = False
     m, codes = preloaded(words, valid)
     cycles = [("S", 0x010), ("S", 0x002), ("S", 0x010), ("S", 0x400)]
-    stim = kc.stimulus(cycles, t_first=MARGIN_FIRST,
+    stim = kc.stimulus(cycles, t_first=MARGIN_FIRST, hold_high=True,
                        title="margin: searches of 0x010, 0x002, 0x010 and 0x400 over rows 0 to 3 = 0x002, 0x001, 0x800, 0x400")
-    steps = []
-    for k in range(len(cycles)):
-        t = kc.edge_time(k, MARGIN_FIRST) - kc.EDGE / 2
-        steps.append((t, 1))
-        if k < len(cycles) - 1:
-            steps.append((t + kc.PERIOD / 2, 0))
-    lines = stim.split("\n")
-    lines[1] = f"VCLK CLK 0 pwl({kc.pwl(steps)})"
-    stim = "\n".join(lines)
     stim += kc.initial_contents(words, codes)
     write("margin", stim, {"bench": "margin", "seed": seed, "t_first_ns": MARGIN_FIRST * 1e9,
                            "cycles": cycle_info(cycles, MARGIN_FIRST, m)})

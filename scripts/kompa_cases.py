@@ -82,18 +82,23 @@ def pwl(points):
     return " ".join(f"{t * 1e9:.4f}n {'{vdd}' if lv else '0'}" for t, lv in out)
 
 
-def stimulus(cycles, sleep=None, t_first=None, t_wake=None, clock_off=None, guard=None, title="stimulus"):
+def stimulus(cycles, sleep=None, t_first=None, t_wake=None, clock_off=None, guard=None, hold_high=False,
+             title="stimulus"):
     """ngspice source lines driving kompa_top's inputs for the cycles.
 
     sleep: more (t, level) steps of SLEEP after the power-on wake at t_wake; t_first: the first CLK edge;
     clock_off: (from, to), a span in which the bench holds CLK low (a stopped clock in sleep); guard: spans
     (from, to) in which a source of breakpoints holds ngspice's step short (step_guard), for a deck whose own
-    maximum step is long.
+    maximum step is long; hold_high: CLK stays high after the last cycle's edge.
     """
     t_first = T_FIRST if t_first is None else t_first
     t_wake = T_WAKE if t_wake is None else t_wake
     lines = [f"* {title}: written by scripts/gen_cases.py (generated; do not edit, run make cases)"]
-    if clock_off is None:
+    if hold_high:
+        steps = [(edge_time(k, t_first) - EDGE / 2, 1) for k in range(len(cycles))]
+        steps += [(t + PERIOD / 2, 0) for t, _ in steps[:-1]]
+        lines.append(f"VCLK CLK 0 pwl({pwl(steps)})")
+    elif clock_off is None:
         lines.append(f"VCLK CLK 0 pulse(0 {{vdd}} {t_first * 1e9 - 0.05:.3f}n 0.1n 0.1n 9.9n 20n)")
     else:
         steps = []
