@@ -115,11 +115,12 @@ signoff/pending until then.
    * - D14 the K drivers idled high against the K clamps
      - kompa_sldrv drives every K line low while RSTB is low (KENB = NOR(KEN, not RSTB), the key registers
        reset to 0); kompa_wrdrv does the same for every BL
-     - `scripts/runblock benches/blocks/kompa_sldrv_tb.sp C` for tt, ss_cold and ff_hot: a reset phase in
-       which every K, PSL and PSLB must read low
-     - BLOCK PASS at tt, ss_cold and ff_hot (level_errors 0); the wake bench (run A1): VDDP full 10 ns after
-       SLEEP falls at every corner (1079.9 mV at ss_cold); kompa_wrdrv's block bench runs with RSTB high
-       only (pending wrdrv_reset_check)
+     - `scripts/runblock benches/blocks/kompa_sldrv_tb.sp C` and `... kompa_wrdrv_tb.sp C` for tt, ss_cold
+       and ff_hot: a reset phase in which every K, PSL and PSLB must read low; in kompa_wrdrv_tb RSTB falls
+       with BLDEN low, every BL must follow D (0x5A3), then read low once D is low
+     - BLOCK PASS at tt, ss_cold and ff_hot for both (level_errors 0; kompa_wrdrv_tb with RSTB held high
+       instead gave 18 level errors at tt); the wake bench (run A1): VDDP full 10 ns after SLEEP falls at
+       every corner (1079.9 mV at ss_cold)
    * - D15 a .ic preload could make a lost write look like a good one
      - the search bench's .ic preload sets each word to the complement of its first write (data XOR FFF,
        code XOR 1111); across the pattern each parameter bit is written both ways

@@ -1,4 +1,4 @@
-* kompa_wrdrv_tb write drivers, two writes
+* kompa_wrdrv_tb write drivers, two writes, then the reset
 
 .lib cornerMOSlv.lib mos_tt
 .include ../../spice/kompa_wrdrv.sp
@@ -11,12 +11,14 @@ VDDP vddp 0 {vdd}
 * D A5C with CR 0101, then D 5A3 with CR 1010 from 12 ns
 * Node da drives the bits set in A5C and 0101, node db those set in 5A3 and 1010.
 VDA da 0 PWL(0 {vdd} 12n {vdd} 12.05n 0)
-VDB db 0 PWL(0 0 12n 0 12.05n {vdd})
+VDB db 0 PWL(0 0 12n 0 12.05n {vdd} 29.5n {vdd} 29.55n 0)
 VBLEN blen 0 PWL(0 0 2n 0 2.05n {vdd} 10n {vdd} 10.05n 0 14n 0 14.05n {vdd} 22n {vdd} 22.05n 0)
 VBLDEN blden 0 PWL(0 0 5n 0 5.05n {vdd} 10n {vdd} 10.05n 0 17n 0 17.05n {vdd} 22n {vdd} 22.05n 0)
 
-* RSTB is tied high, so the reset level of the drivers is not exercised here
-XDUT db db da da da db da db db da db da da db da db blen blden vddp
+* RSTB falls at 26.5 ns with BLDEN and BLEN low: BL then follows D, and with D low (as the key
+* registers hold it in reset) every line is low (design review D14)
+VRSTB rstb 0 PWL(0 {vdd} 26.5n {vdd} 26.55n 0)
+XDUT db db da da da db da db db da db da da db da db blen blden rstb
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 blp0 blp1 blp2 blp3 blpb0 blpb1 blpb2 blpb3 vddp 0 kompa_wrdrv
 
 * 16 access drains, the replica and wire on every line
@@ -52,7 +54,7 @@ CQ q 0 1f
 set num_threads=1
 set lines = ( bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 blp0 blp1 blp2 blp3 blpb0 blpb1 blpb2 blpb3 )
 save vddp q $lines
-tran 10p 26n 0 40p
+tran 10p 32n 0 40p
 let vh = v(vddp)[0]
 echo vdd = $&vh
 let vlo = 0.1 * vh
@@ -64,18 +66,19 @@ let edges = 0
 let worst = vector(4) * 0
 
 * phases: check time, the input edge before it (0 for none), inputs
-compose tcheck values 1.9e-9 4.9e-9 9.9e-9 11.9e-9 13.9e-9 16.9e-9 21.9e-9 25.9e-9
-compose tedge values 0 2e-9 5e-9 10e-9 0 14e-9 17e-9 22e-9
-compose data values 2652 2652 2652 2652 1443 1443 1443 1443
-compose cr values 5 5 5 5 10 10 10 10
-compose blenon values 0 1 1 0 0 1 1 0
-compose bldenon values 0 0 1 0 0 0 1 0
+* The two reset phases are read, not timed; reset enables the BL drivers as BLDEN does.
+compose tcheck values 1.9e-9 4.9e-9 9.9e-9 11.9e-9 13.9e-9 16.9e-9 21.9e-9 25.9e-9 28.9e-9 31.9e-9
+compose tedge values 0 2e-9 5e-9 10e-9 0 14e-9 17e-9 22e-9 0 0
+compose data values 2652 2652 2652 2652 1443 1443 1443 1443 1443 0
+compose cr values 5 5 5 5 10 10 10 10 10 10
+compose blenon values 0 1 1 0 0 1 1 0 0 0
+compose bldenon values 0 0 1 0 0 0 1 0 1 1
 
 let want = vector(20) * 0
 let prev = vector(20) * 0
 let c = 0
-while c < 8
-  * expect BL = D while BLDEN is high, else 1
+while c < 10
+  * expect BL = D while BLDEN is high or RSTB low, else 1
   let rest = data[c]
   let n = 0
   while n < 12
@@ -153,7 +156,7 @@ echo wrdrv.level_errors = $&errors
 echo wrdrv.timed_edges = $&edges
 echo wrdrv.missing_edges = $&missing
 echo wrdrv.write_q_mv = $&vq_mv
-if (errors = 0) & (missing = 0) & (levels = 160) & (edges = 40) & (vecmax(worst) < 1n) & (vq >= 0) & (vq <= 0.2)
+if (errors = 0) & (missing = 0) & (levels = 200) & (edges = 40) & (vecmax(worst) < 1n) & (vq >= 0) & (vq <= 0.2)
   echo BLOCK PASS
 else
   echo BLOCK FAIL
