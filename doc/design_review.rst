@@ -54,10 +54,10 @@ signoff/pending until then.
      - PRE ends only after a replica K line has fallen, driven by the K driver's own gates and loaded by
        16 link gates and the wire like a real K line (kompa_timing); a weak DML keeper in kompa_sense
        (notes/kompa_sense_dml_droop.md)
-     - the margin bench (row 1 stores 0x001 under key 0x002, the break next to the foot), run M4 outside
-       the CI
+     - the margin bench (row 1 stores 0x001 under key 0x002, the break next to the foot), runs M4 and M5
+       outside the CI
      - row 1's DML stands 465 to 474 mV above REF at its latch's decision at ff_hot and 423 to 429 mV at
-       ss_cold, twelve mismatch samples a corner; open until the bench runs in the CI (pending D6)
+       ss_cold, 30 mismatch samples a corner; open until the bench runs in the CI (pending D6)
    * - D7 periphery, flags and sequencer waking in a random state
      - every register is a resettable flip-flop held by RSTB; RSTB clears the flags and gates the search
        and write phases; the search bench starts asleep and wakes at 2 ns, so every run starts from the
@@ -68,10 +68,10 @@ signoff/pending until then.
    * - D8 sense margin measured on the core alone
      - the margin bench runs kompa_top with mismatch over all of it, SAE and REF from the real blocks, and
        takes each latch's offset in the same run (notes/margin_bench.md)
-     - benches/margin.sp at ff_hot and ss_cold, twelve samples each (run M4, outside the CI)
-     - margin_mv 470.4 mV (ff_hot) and 409.4 mV (ss_cold) at worst, against 120; the latch favours its
-       last decision through the flag latch's load (pending latch_flag_hysteresis); open until the 30
-       samples a corner run in the CI (pending D8)
+     - benches/margin.sp at ff_hot and ss_cold, 30 samples each (runs M4 and M5, outside the CI)
+     - margin_mv 467.0 mV (ff_hot) and 402.1 mV (ss_cold) at worst, against 120; the latch favours its
+       last decision through the flag latch's load (pending latch_flag_hysteresis); open until the bench
+       runs in the CI (pending D8)
    * - D9 the 0.161 fraction needs contents redrawn
      - the model_fraction bench of the third milestone
      - none
@@ -171,8 +171,8 @@ signoff/pending until then.
    * - D22 the margin measurement cannot see kickback, and its worst case is not in it
      - the margin bench reads each latch when HITN and MISSN are half a rail apart, DML floating, with a
        row that breaks next to DML (0x800 under key 0x400) beside the one next to the foot
-     - benches/margin.sp at ff_hot and ss_cold, twelve samples each (run M4, outside the CI)
-     - row 2's DML stands 530 to 534 mV above REF at ff_hot and 442 to 446 mV at ss_cold at its
+     - benches/margin.sp at ff_hot and ss_cold, 30 samples each (runs M4 and M5, outside the CI)
+     - row 2's DML stands 528 to 534 mV above REF at ff_hot and 442 to 447 mV at ss_cold at its
        decision; open until the bench runs in the CI (pending D22). Its lesser points are answered: the K lines return high only when SAE falls, after
        FEN (kompa_timing_tb); the replica K line is driven and loaded like a real one (D6); HITANY is a
        latch of its own with no dip between two hits (kompa_encoder_tb, where hits decide 0.4 ns after

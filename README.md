@@ -11,9 +11,9 @@ while the array keeps its contents; it searches correctly within tens of nanosec
 Status: the first milestone is closed on the schematic, and every transistor row of the second milestone
 has its bench. The whole macro in transistors writes and searches its fixed-seed pattern at all five
 corners, wakes within 32 ns at every corner, sleeps at 0.80 uA at ff_hot with its contents intact,
-searches at 0.20 mW at tt, and keeps a sense margin above 409 mV over the mismatch samples run so far.
-Access at ss_cold is 11.6 ns against 8 ns and is not met. The margin bench runs outside the CI for its
-cost. Nothing is drawn yet.
+searches at 0.20 mW at tt, and keeps a sense margin above 402 mV over 30 mismatch samples at each of
+ff_hot and ss_cold. Access at ss_cold is 11.6 ns against 8 ns and is not met. The margin bench runs
+outside the CI for its cost. Nothing is drawn yet.
 
 ## Block diagram
 
@@ -57,7 +57,7 @@ the table.
 | search_count (project): searches the pattern made | at least 32 | 33 | tt | S7 | met |
 | search_corners: the same pattern at every corner, extracted array | 0 | 0 errors at tt, ss_cold, ff_hot, sf_cold and fs_hot, each over the whole pattern | every | S7 | met on the schematic; the extracted array waits for the layout (pending key layout) |
 | access_slow: CLK to the last hit flag settled, ss_cold, extracted | at most 8 ns | 11.63 ns (HITANY and HITADDR 11.94 ns), errors 0 | ss_cold | A1 | not met after three recorded attempts (notes/access_time.md) |
-| sense_margin: match line against REF at each latch's decision, less its offset, worst of the samples | at least 120 mV | 470.4 mV (ff_hot), 409.4 mV (ss_cold), twelve mismatch samples a corner, flags right in each | ff_hot, ss_cold | M4 | met where run; samples 13 to 30 a corner are not run, and the bench is outside the CI (pending) |
+| sense_margin: match line against REF at each latch's decision, less its offset, worst of the samples | at least 120 mV | 467.0 mV (ff_hot), 402.1 mV (ss_cold), 30 mismatch samples a corner, flags right in each | ff_hot, ss_cold | M4, M5 | met, outside the CI (pending) |
 | wake: SLEEP falling to the first correct flags | at most 40 ns | 26.78, 31.89, 24.99, 29.47, 25.83 ns | tt, ss_cold, ff_hot, sf_cold, fs_hot | A1 | met |
 | wake_start (project): VDDP when SLEEP falls | at most 50 mV | 0.31, 0.74, 1.15, 0.15, 0.39 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot | A1 | met |
 | sleep_current: mean supply current over the last microsecond of a 2.06 us sleep | at most 2 uA (stretch 1 uA) | 0.80 uA | ff_hot | A1 | met, stretch met |
@@ -88,8 +88,12 @@ asleep with VDDP held at 0 V by a bench switch until 1 ns before.
 M4, `signoff sim signoff/kompa_margin.toml margin --corner C --samples 12` at ff_hot and ss_cold with
 the margin bench of commit 7b70279, eight runs side by side with two other ngspice runs on the machine:
 about 8 minutes a sample at ff_hot and 7 at ss_cold (118.7 simulated ns). Its samples 1 to 6 gave the
-same margin_mv to the last digit as run M3, the same command with --samples 6. The bench and its
-offset measurement are described in notes/margin_bench.md.
+same margin_mv to the last digit as run M3, the same command with --samples 6. M5, samples 13 to 30 at
+both corners: copies of the decks that `signoff sim signoff/kompa_margin.toml margin --corner C --samples 2`
+wrote at commit 2c97b06 (bench and netlist equal to 7b70279's) with the `.option seed=` line set to the
+sample's number, as signoff's own decks for samples 1 and 2 differ, each run with `ngspice -b` in its own
+folder, eight side by side: 5.9 to 6.5 minutes a sample at ff_hot and 5.1 to 5.9 at ss_cold. The bench
+and its offset measurement are described in notes/margin_bench.md.
 
 C4, the clean-clone CI run of commit e94faff (`bash .ci/run` with CI=true, an empty HOME and no standard
 input, shared/ beside it, two other ngspice runs on the machine for its first half): 18 tests passed, and

@@ -38,12 +38,23 @@ state that every measured decision starts in, because each measured search follo
 
 ## Results
 
-Run M4 (`--samples 12`, commit 7b70279), flags right in every sample:
+Run M4 gave samples 1 to 12 (`--samples 12`, commit 7b70279). Run M5 gave samples 13 to 30 from copies of
+the decks that `signoff sim signoff/kompa_margin.toml margin --corner C --samples 2` wrote at commit
+2c97b06 (the bench and netlist equal to 7b70279's), with the `.option seed=` line set to the sample's
+number. signoff's decks for samples 1 and 2 differ in that line alone. Each copy ran with `ngspice -b` in
+its own folder, eight side by side with one other run on the machine, in 356 to 388 s at ff_hot and 304
+to 352 s at ss_cold. The flags were right in every sample.
 
-| corner | margin_mv | foot row (D6) | top row (D22) | offsets after a miss |
-|---|---|---|---|---|
-| ff_hot | 470.4 to 498.4 mV | at least 476.2 mV | at least 533.4 mV | -54.3 to -1.8 mV |
-| ss_cold | 409.4 to 434.8 mV | at least 410.2 mV | at least 422.8 mV | -23.1 to 22.1 mV |
+| corner | run | margin_mv | foot row (D6) | top row (D22) | offsets after a miss |
+|---|---|---|---|---|---|
+| ff_hot | M4 | 470.4 to 498.4 mV | at least 476.2 mV | at least 533.4 mV | -54.3 to -1.8 mV |
+| ff_hot | M5 | 467.0 to 502.6 mV | at least 475.2 mV | at least 534.9 mV | -54.3 to -3.0 mV |
+| ss_cold | M4 | 409.4 to 434.8 mV | at least 410.2 mV | at least 422.8 mV | -23.1 to 22.1 mV |
+| ss_cold | M5 | 402.1 to 431.2 mV | at least 403.2 mV | at least 430.2 mV | -30.7 to 24.9 mV |
+
+Over the specification's 30 samples a corner the worst margin is 467.0 mV at ff_hot and 402.1 mV at
+ss_cold, both in sample 24 and both on row 1 (0x001, a break next to the foot) in the second measured search
+(other_b1_mv).
 
 The offsets at ff_hot all favour a miss, where the latch alone spreads about zero, which is the flag
 latch's load (item 1 below).
@@ -70,7 +81,7 @@ latch's load (item 1 below).
 - A mismatching row that hit in the previous search. Its DML droops more (notes/kompa_sense_dml_droop.md)
   and its latch favours a hit by about 35 mV more than after a miss. The bench measures only decisions
   after a search with no hit.
-- The run cost. One sample simulates 118.7 ns and takes about 8 minutes of one core with seven other
-  runs beside it, so the 60 runs of the specification need about 8 core-hours. signoff queues a row's
+- The run cost. One sample simulates 118.7 ns and takes 5 to 8 minutes of one core with seven other
+  runs beside it, so the 60 runs of the specification need 6 to 7 core-hours. signoff queues a row's
   runs in the order of the specification's rows, ahead of the wake, sleep and power runs, so the bench is
   kept out of signoff/kompa.toml and the CI's run.
