@@ -63,6 +63,8 @@ the table.
 | sleep_current: mean supply current over the last microsecond of a 2.06 us sleep | at most 2 uA (stretch 1 uA) | 0.80 uA | ff_hot | A1 | met, stretch met |
 | sleep_retention: words not found alone after the wake, plus neighbour-key hits | 0 | 0 over 16 words and 16 same-count neighbour keys | ff_hot | A1 | met |
 | sleep_last_write (project): the word written at the edge before SLEEP rose | 0 | 0 (preloaded 0x277, written and read back 0xD88) | ff_hot | A1 | met |
+| sleep_edge (project): words neither wholly old nor wholly new when SLEEP rises from 0.3 ns before to 1 ns after a write's edge, 27 points | 0 | 0 at each (24, 22 and 22 of 27 writes taken whole, the rest refused whole) | ss_cold, ff_hot, sf_cold | S1 | met |
+| wake_edge (project): commands at a first edge from 1 ns before to 5 ns after the release neither refused whole nor right | 0 | 0 at each (2 and 4 of 12 commands taken) | ss_cold, ff_hot | W1 | met |
 | active_power: 32 random searches at 50 MHz into 10 fF | at most 0.3 mW | 0.202 mW (4.04 pJ a search), errors 0 | tt | A1 | met |
 | planted fault tests/faults/popcount_stuck.patch (count bit 1 stuck at 0) | must fail wake | the first search (0x6B1, count 6) misses word 5, t_wake_ns 46.80 at tt (A1F); caught at the wake row's corners in C3 | tt, every | A1F, C3 | caught |
 | model_energy, model_fraction, test_bench, test_transistor, flow_setup, flow_hold, flow_drc | | | | | not built yet (third milestone) |
@@ -94,6 +96,11 @@ wrote at commit 2c97b06 (bench and netlist equal to 7b70279's) with the `.option
 sample's number, as signoff's own decks for samples 1 and 2 differ, each run with `ngspice -b` in its own
 folder, eight side by side: 5.9 to 6.5 minutes a sample at ff_hot and 5.1 to 5.9 at ss_cold. The bench
 and its offset measurement are described in notes/margin_bench.md.
+
+S1 and W1, `signoff sim signoff/kompa.toml sleep_edge --corner C` (and wake_edge) with the race benches
+of commit 52444c6 standing in a working copy of the configuration, with other ngspice runs on the machine:
+sleep_edge 12.6 (ss_cold), 14.2 (ff_hot) and 13.2 minutes (sf_cold), wake_edge 5.2 (ss_cold) and 8.0
+minutes (ff_hot). The benches and their fixture are described in notes/race_benches.md.
 
 C4, the clean-clone CI run of commit e94faff (`bash .ci/run` with CI=true, an empty HOME and no standard
 input, shared/ beside it, two other ngspice runs on the machine for its first half): 18 tests passed, and
@@ -184,7 +191,7 @@ OPEN: what failed is on the pending list.
 | folder | what |
 |---|---|
 | spice/ | one hand-written block a file, and kompa_top |
-| benches/ | search.sp, access.sp, wake.sp, sleep.sp and power.sp, the benches signed off; margin.sp, and sleep_edge.sp and wake_edge.sp on the fixture kompa_race.sp, run from signoff/kompa_margin.toml outside the CI (`make margin` for the first); kompa_dut.sp (the macro as every bench instantiates it), post.py (figures from waveforms); write.sp is a draft of the first attempt, not in the sign-off configuration |
+| benches/ | search.sp, access.sp, wake.sp, sleep.sp and power.sp, the benches signed off, and sleep_edge.sp and wake_edge.sp on the fixture kompa_race.sp; margin.sp, run from signoff/kompa_margin.toml outside the CI (`make margin`); kompa_dut.sp (the macro as every bench instantiates it), post.py (figures from waveforms); write.sp is a draft of the first attempt, not in the sign-off configuration |
 | benches/blocks/ | a block bench for each block, each deciding BLOCK PASS or BLOCK FAIL, and kompa_vddp_sleep.sp (the long-sleep level of VDDP) |
 | signoff/ | kompa.toml (the configuration), kompa.limits.toml (the locked specification), pending |
 | scripts/ | kompa_cases.py (the macro's function and stimulus), gen_cases.py (the benches' stimuli, expected results and the core bench's contents), runblock |

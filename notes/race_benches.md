@@ -1,10 +1,11 @@
 # Sleep and wake race benches
 
 Two sign-off decks test the races of design review D12 and D13 on a fixture, benches/kompa_race.sp, and not
-on the whole macro. You run them with `signoff sim signoff/kompa_margin.toml sleep_edge --corner ss_cold`
-(and wake_edge); the deck and its log are under build/signoff/kompa_margin.sim.NAME/. The runs in the
-tables below were made while the two benches stood in a working copy of signoff/kompa.toml, which gives the
-same decks. They are not in the CI's run yet for their cost.
+on the whole macro. They are in the sign-off configuration with the project's rows sleep_edge (ss_cold,
+sf_cold, ff_hot) and wake_edge (ss_cold, ff_hot), and one corner runs with
+`signoff sim signoff/kompa.toml sleep_edge --corner ss_cold` (and wake_edge); the deck and its log are
+under build/signoff/kompa.sim.NAME/. signoff starts them after the specification's rows, on the cores that
+the access, wake and power runs free while the search and sleep runs go on.
 
 ## Fixture
 
