@@ -95,23 +95,24 @@ signoff/pending until then.
      - SLEEP's rise delayed by four always-on delay gates (1.7 ns at ss_cold, 1.2 ns at ff_hot) into the
        BUSY-gated latch; the command register refuses a command on the undelayed SLEEPB
      - header block bench (delay and BUSY hold); the sweep bench benches/sleep_edge.sp (SLEEP's rise from
-       0.3 ns before to 1 ns after a write's edge, 27 points) by `signoff sim` at ss_cold and ff_hot
+       0.3 ns before to 1 ns after a write's edge, 27 points) at ss_cold, sf_cold and ff_hot, the
+       project's row sleep_edge in the sign-off configuration
      - BLOCK PASS at ss_cold, tt and ff_hot; the sleep bench's case (SLEEP 0.2 ns after the edge) kept
        the write whole at ff_hot (run A1); split_words 0 at ss_cold, ff_hot and sf_cold (run S1,
-       notes/race_benches.md, the words read in sleep once the reset has engaged); 12.5 to 14 minutes a
-       corner, so the sweep runs from signoff/kompa_margin.toml and not in the CI yet (pending D12)
+       notes/race_benches.md, the words read in sleep once the reset has engaged), and again in the
+       clean-clone CI run C5 (11.5 to 15.9 minutes a corner)
    * - D13 the first edge after the release could take a command too early
      - READY (kompa_timing) rises once the first precharge after the release has brought the replica
        lines up; READY and SLEEPB gate WE and SE ahead of the command registers (kompa_top), so an
        earlier edge is refused whole
      - kompa_timing_tb at five corners (READY 1.3 to 2.3 ns after RSTB with stand-in replica lines); the
        search bench's wake at ss_cold (READY 7.5 ns after SLEEP falls, the first edge 20 ns after);
-       the sweep bench benches/wake_edge.sp (first edge at t0 -1 to +5 ns, writes and searches) by
-       `signoff sim` at ss_cold and ff_hot
+       the sweep bench benches/wake_edge.sp (first edge at t0 -1 to +5 ns, writes and searches) at
+       ss_cold and ff_hot, the project's row wake_edge in the sign-off configuration
      - BLOCK PASS at five corners; the wake bench (run A1): READY 4.5 (ff_hot) to 7.6 ns (ss_cold) after
        SLEEP falls, the first search at t0 + 20 ns right at every corner; the sweep (run W1): errors 0 at
-       ss_cold and ff_hot, the edges before READY refused whole; 5 and 8 minutes a corner, run from
-       signoff/kompa_margin.toml and not in the CI yet (pending D13)
+       ss_cold and ff_hot, the edges before READY refused whole; errors 0 again in the clean-clone CI run
+       C5 (5.9 and 7.5 minutes)
    * - D14 the K drivers idled high against the K clamps
      - kompa_sldrv drives every K line low while RSTB is low (KENB = NOR(KEN, not RSTB), the key registers
        reset to 0); kompa_wrdrv does the same for every BL

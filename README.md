@@ -63,8 +63,8 @@ the table.
 | sleep_current: mean supply current over the last microsecond of a 2.06 us sleep | at most 2 uA (stretch 1 uA) | 0.80 uA | ff_hot | A1 | met, stretch met |
 | sleep_retention: words not found alone after the wake, plus neighbour-key hits | 0 | 0 over 16 words and 16 same-count neighbour keys | ff_hot | A1 | met |
 | sleep_last_write (project): the word written at the edge before SLEEP rose | 0 | 0 (preloaded 0x277, written and read back 0xD88) | ff_hot | A1 | met |
-| sleep_edge (project): words neither wholly old nor wholly new when SLEEP rises from 0.3 ns before to 1 ns after a write's edge, 27 points | 0 | 0 at each (24, 22 and 22 of 27 writes taken whole, the rest refused whole) | ss_cold, ff_hot, sf_cold | S1 | met |
-| wake_edge (project): commands at a first edge from 1 ns before to 5 ns after the release neither refused whole nor right | 0 | 0 at each (2 and 4 of 12 commands taken) | ss_cold, ff_hot | W1 | met |
+| sleep_edge (project): words neither wholly old nor wholly new when SLEEP rises from 0.3 ns before to 1 ns after a write's edge, 27 points | 0 | 0 at each (24, 22 and 22 of 27 writes taken whole, the rest refused whole) | ss_cold, ff_hot, sf_cold | S1, C5 | met |
+| wake_edge (project): commands at a first edge from 1 ns before to 5 ns after the release neither refused whole nor right | 0 | 0 at each (2 and 4 of 12 commands taken) | ss_cold, ff_hot | W1, C5 | met |
 | active_power: 32 random searches at 50 MHz into 10 fF | at most 0.3 mW | 0.202 mW (4.04 pJ a search), errors 0 | tt | A1 | met |
 | planted fault tests/faults/popcount_stuck.patch (count bit 1 stuck at 0) | must fail wake | the first search (0x6B1, count 6) misses word 5, t_wake_ns 46.80 at tt (A1F); caught at the wake row's corners in C3 | tt, every | A1F, C3 | caught |
 | model_energy, model_fraction, test_bench, test_transistor, flow_setup, flow_hold, flow_drc | | | | | not built yet (third milestone) |
@@ -101,6 +101,15 @@ S1 and W1, `signoff sim signoff/kompa.toml sleep_edge --corner C` (and wake_edge
 of commit 52444c6 standing in a working copy of the configuration, with other ngspice runs on the machine:
 sleep_edge 12.6 (ss_cold), 14.2 (ff_hot) and 13.2 minutes (sf_cold), wake_edge 5.2 (ss_cold) and 8.0
 minutes (ff_hot). The benches and their fixture are described in notes/race_benches.md.
+
+C5, the clean-clone CI run of commit 2b92a12 (`bash .ci/run` with CI=true, an empty HOME and no standard
+input, shared/ beside it, one to three other ngspice runs on the machine): 18 tests passed, and
+`signoff run` ended SIGNOFF OPEN with the rows of C4 met, sleep_edge and wake_edge met at their corners
+(split_words 0, errors 0) and the fault caught, in 60.1 minutes (pytest 2.1, the spec's runs side by side
+3,320 s, the fault's reruns 158 s). Wall times a run: search 47.6 (ss_cold) to 55.3 minutes (ff_hot),
+sleep 54.5, power 29.6, access 4.4, wake 2.2 to 2.7 a corner, sleep_edge 11.5 (ss_cold) to 15.9
+(ff_hot), wake_edge 5.9 (ss_cold) and 7.5 (ff_hot). Its limits file was the new lock's copy, which lists
+the rows longest run first, so the sleep and power runs started beside the search runs.
 
 C4, the clean-clone CI run of commit e94faff (`bash .ci/run` with CI=true, an empty HOME and no standard
 input, shared/ beside it, two other ngspice runs on the machine for its first half): 18 tests passed, and
