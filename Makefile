@@ -4,7 +4,7 @@ PY ?= python3
 CONFIG := signoff/kompa.toml
 CORNER ?= tt
 
-.PHONY: setup cases search bench margin blocks test signoff pending clean
+.PHONY: setup cases search bench margin margin-macro blocks test signoff pending clean
 
 setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is missing"; exit 1; }
@@ -25,10 +25,15 @@ search: setup
 bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the margin bench's 30 mismatch samples at ff_hot and ss_cold (outside the CI's run: signoff/kompa_margin.toml)
+# the margin bench's 30 mismatch samples at ff_hot and ss_cold, on its fixture
 margin: setup
-	signoff sim signoff/kompa_margin.toml margin --corner ff_hot
-	signoff sim signoff/kompa_margin.toml margin --corner ss_cold
+	signoff sim $(CONFIG) margin --corner ff_hot
+	signoff sim $(CONFIG) margin --corner ss_cold
+
+# the whole-macro margin bench, the fixture's cross-check: 6 to 7 core-hours, outside the CI's run
+margin-macro: setup
+	signoff sim signoff/kompa_margin.toml margin_macro --corner ff_hot --samples 30
+	signoff sim signoff/kompa_margin.toml margin_macro --corner ss_cold --samples 30
 
 # every block bench at tt
 blocks: setup

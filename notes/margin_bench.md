@@ -1,8 +1,10 @@
-# Margin bench
+# Whole-macro margin bench
 
-The margin bench (benches/margin.sp) measures the sense margin of the whole macro with mismatch over all of
-it, SAE and REF from the real timing block. You run it with `make margin`, which calls
-`signoff sim signoff/kompa_margin.toml margin` at ff_hot and ss_cold.
+The whole-macro margin bench (benches/margin.sp) measures the sense margin of kompa_top with mismatch over
+all of it, SAE and REF from the real timing block. It is the cross-check of the signed-off margin bench on
+its fixture (notes/margin_fixture.md). You run it with `make margin-macro`, which calls
+`signoff sim signoff/kompa_margin.toml margin_macro --samples 30` at ff_hot and ss_cold. It was named
+margin in signoff/kompa_margin.toml for runs M3 to M5.
 
 ## Searches
 
