@@ -27,8 +27,8 @@ bench: setup
 
 # the margin bench's 30 mismatch samples at ff_hot and ss_cold, on its fixture
 margin: setup
-	signoff sim $(CONFIG) margin --corner ff_hot
-	signoff sim $(CONFIG) margin --corner ss_cold
+	signoff sim $(CONFIG) margin --corner ff_hot --samples 30
+	signoff sim $(CONFIG) margin --corner ss_cold --samples 30
 
 # the whole-macro margin bench, the fixture's cross-check: 6 to 7 core-hours, outside the CI's run
 margin-macro: setup

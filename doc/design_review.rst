@@ -54,10 +54,12 @@ signoff/pending until then.
      - PRE ends only after a replica K line has fallen, driven by the K driver's own gates and loaded by
        16 link gates and the wire like a real K line (kompa_timing); a weak DML keeper in kompa_sense
        (notes/kompa_sense_dml_droop.md)
-     - the margin bench (row 1 stores 0x001 under key 0x002, the break next to the foot), runs M4 and M5
-       outside the CI
-     - row 1's DML stands 465 to 474 mV above REF at its latch's decision at ff_hot and 423 to 429 mV at
-       ss_cold, 30 mismatch samples a corner; open until the bench runs in the CI (pending D6)
+     - the margin bench on its fixture (row 1 stores 0x001 under key 0x002, the break next to the foot,
+       read after a search that hit it), run F2 and the CI; the whole-macro bench (read after a miss),
+       runs M4 and M5
+     - row 1's DML stands 452 to 464 mV above REF at its latch's decision at ff_hot and 419 to 426 mV at
+       ss_cold on the fixture (run F2), and 465 to 474 and 423 to 429 mV on the whole macro, 30 mismatch
+       samples a corner each
    * - D7 periphery, flags and sequencer waking in a random state
      - every register is a resettable flip-flop held by RSTB; RSTB clears the flags and gates the search
        and write phases; the search bench starts asleep and wakes at 2 ns, so every run starts from the
@@ -66,12 +68,16 @@ signoff/pending until then.
        after the wake, and at eight instants of the sleep; the sequencer is the third milestone
      - flags_after_wake_errors 0, outputs_in_sleep_errors 0; the sequencer's part is pending (sequencer)
    * - D8 sense margin measured on the core alone
-     - the margin bench runs kompa_top with mismatch over all of it, SAE and REF from the real blocks, and
-       takes each latch's offset in the same run (notes/margin_bench.md)
-     - benches/margin.sp at ff_hot and ss_cold, 30 samples each (runs M4 and M5, outside the CI)
-     - margin_mv 467.0 mV (ff_hot) and 402.1 mV (ss_cold) at worst, against 120; the latch favours its
-       last decision through the flag latch's load (pending latch_flag_hysteresis); open until the bench
-       runs in the CI (pending D8)
+     - the margin bench runs on a fixture of the blocks that set the margin: the timing block with its
+       REF capacitors, the search-line drivers, the replica row, three whole word rows, all 16 sense
+       blocks and the encoder, with mismatch over all of it, and takes each latch's offset in the same run
+       (notes/margin_fixture.md); the whole-macro bench kompa_top is its cross-check
+       (notes/margin_bench.md)
+     - benches/margin_fix.sp at ff_hot and ss_cold, 30 samples each, in the sign-off configuration (run
+       F2); benches/margin.sp, 30 samples each (runs M4 and M5, outside the CI)
+     - margin_mv 428.3 mV (ff_hot) and 400.9 mV (ss_cold) at worst on the fixture, against 120, and 467.0
+       and 402.1 mV on the whole macro, whose decisions all follow a miss; the latch favours its last
+       decision through the flag latch's load (pending latch_flag_hysteresis)
    * - D9 the 0.161 fraction needs contents redrawn
      - the model_fraction bench of the third milestone
      - none
@@ -171,14 +177,18 @@ signoff/pending until then.
      - 0.504, 0.501, 0.507, 0.504, 0.504
    * - D22 the margin measurement cannot see kickback, and its worst case is not in it
      - the margin bench reads each latch when HITN and MISSN are half a rail apart, DML floating, with a
-       row that breaks next to DML (0x800 under key 0x400) beside the one next to the foot
-     - benches/margin.sp at ff_hot and ss_cold, 30 samples each (runs M4 and M5, outside the CI)
-     - row 2's DML stands 528 to 534 mV above REF at ff_hot and 442 to 447 mV at ss_cold at its
-       decision; open until the bench runs in the CI (pending D22). Its lesser points are answered: the K lines return high only when SAE falls, after
+       row that breaks next to DML (0x800, under key 0x002 on the fixture and 0x400 on the whole macro)
+       beside the one next to the foot
+     - benches/margin_fix.sp at ff_hot and ss_cold, 30 samples each, in the sign-off configuration (run
+       F2); benches/margin.sp likewise (runs M4 and M5, outside the CI)
+     - row 2's DML stands 526 to 533 mV above REF at ff_hot and 439 to 445 mV at ss_cold at its
+       decision on the fixture, and 528 to 534 and 442 to 447 mV on the whole macro; top_mv at least
+       535.7 and 429.8 mV with the offset (run F2). Its lesser points are answered: the K lines return high only when SAE falls, after
        FEN (kompa_timing_tb); the replica K line is driven and loaded like a real one (D6); HITANY is a
        latch of its own with no dip between two hits (kompa_encoder_tb, where hits decide 0.4 ns after
        misses: the former OR of the flags fell to 0 V there, the latch stays above 90% of the supply);
-       every input reaches the macro through a kit buffer (benches/kompa_dut.sp), and the search
+       every input reaches the macro through a kit buffer (benches/kompa_dut.sp; on the margin fixture
+       the clock alone, as the key and command settle 8 ns before their edge), and the search
        pattern's inputs change 3.2 ns (the 2.2 ns D setup plus 1 ns) before each edge (run S7)
    * - D23 a flop that samples READY costs the first edge
      - no flop samples READY: READY and SLEEPB gate WE and SE ahead of the command registers (kompa_top),

@@ -11,9 +11,8 @@ while the array keeps its contents; it searches correctly within tens of nanosec
 Status: the first milestone is closed on the schematic, and every transistor row of the second milestone
 has its bench. The whole macro in transistors writes and searches its fixed-seed pattern at all five
 corners, wakes within 32 ns at every corner, sleeps at 0.80 uA at ff_hot with its contents intact,
-searches at 0.20 mW at tt, and keeps a sense margin above 402 mV over 30 mismatch samples at each of
-ff_hot and ss_cold. Access at ss_cold is 11.6 ns against 8 ns and is not met. The margin bench runs
-outside the CI for its cost. Nothing is drawn yet.
+searches at 0.20 mW at tt, and keeps a sense margin above 400 mV over 30 mismatch samples at each of
+ff_hot and ss_cold. Access at ss_cold is 11.6 ns against 8 ns and is not met. Nothing is drawn yet.
 
 ## Block diagram
 
@@ -47,9 +46,9 @@ doc/blocks.md.
 
 ## Results
 
-Every figure is from a transistor-level ngspice run of the whole macro (kompa_top, about 4,900 PSP
-devices) on the schematic netlist; nothing is extracted yet. The run that made each figure is named below
-the table.
+Every figure is from a transistor-level ngspice run on the schematic netlist, of the whole macro
+(kompa_top, about 4,900 PSP devices) or, for the margin and race rows, of a fixture of its real blocks;
+nothing is extracted yet. The run that made each figure is named below the table.
 
 | row | limit | figure | corner | run | status |
 |---|---|---|---|---|---|
@@ -57,7 +56,7 @@ the table.
 | search_count (project): searches the pattern made | at least 32 | 33 | tt | S7 | met |
 | search_corners: the same pattern at every corner, extracted array | 0 | 0 errors at tt, ss_cold, ff_hot, sf_cold and fs_hot, each over the whole pattern | every | S7 | met on the schematic; the extracted array waits for the layout (pending key layout) |
 | access_slow: CLK to the last hit flag settled, ss_cold, extracted | at most 8 ns | 11.63 ns (HITANY and HITADDR 11.94 ns), errors 0 | ss_cold | A1 | not met after three recorded attempts (notes/access_time.md) |
-| sense_margin: match line against REF at each latch's decision, less its offset, worst of the samples | at least 120 mV | 467.0 mV (ff_hot), 402.1 mV (ss_cold), 30 mismatch samples a corner, flags right in each | ff_hot, ss_cold | M4, M5 | met, outside the CI (pending) |
+| sense_margin: match line against REF at each latch's decision, less its offset, worst of the samples | at least 120 mV | 428.3 mV (ff_hot), 400.9 mV (ss_cold) on the fixture, 30 mismatch samples a corner, the break next to the foot read after a hit, flags right in each; on the whole macro, after a miss only, 467.0 and 402.1 mV | ff_hot, ss_cold | F2, C6; M4, M5 | met |
 | wake: SLEEP falling to the first correct flags | at most 40 ns | 26.78, 31.89, 24.99, 29.47, 25.83 ns | tt, ss_cold, ff_hot, sf_cold, fs_hot | A1 | met |
 | wake_start (project): VDDP when SLEEP falls | at most 50 mV | 0.31, 0.74, 1.15, 0.15, 0.39 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot | A1 | met |
 | sleep_current: mean supply current over the last microsecond of a 2.06 us sleep | at most 2 uA (stretch 1 uA) | 0.80 uA | ff_hot | A1 | met, stretch met |
@@ -97,10 +96,26 @@ sample's number, as signoff's own decks for samples 1 and 2 differ, each run wit
 folder, eight side by side: 5.9 to 6.5 minutes a sample at ff_hot and 5.1 to 5.9 at ss_cold. The bench
 and its offset measurement are described in notes/margin_bench.md.
 
+F2, `signoff sim signoff/kompa.toml margin --corner C --samples 30` at ff_hot and ss_cold with the
+margin bench on its fixture (benches/margin_fix.sp, commit 3992be3), eight samples side by side, with one
+other run on the machine for the first minute: 87 to 99 s a sample (79 simulated ns), 6.1 minutes a corner. The fixture is
+described in notes/margin_fixture.md. M4 and M5 ran the whole-macro bench, then named margin in
+signoff/kompa_margin.toml and now margin_macro.
+
 S1 and W1, `signoff sim signoff/kompa.toml sleep_edge --corner C` (and wake_edge) with the race benches
 of commit 52444c6 standing in a working copy of the configuration, with other ngspice runs on the machine:
 sleep_edge 12.6 (ss_cold), 14.2 (ff_hot) and 13.2 minutes (sf_cold), wake_edge 5.2 (ss_cold) and 8.0
 minutes (ff_hot). The benches and their fixture are described in notes/race_benches.md.
+
+C6, the clean-clone CI run of commit 3992be3 (`bash .ci/run` with CI=true, an empty HOME and no standard
+input, shared/ beside it, nothing else on the machine): 18 tests passed, and `signoff run` ended SIGNOFF
+OPEN with the rows of C5 met, sense_margin met by the margin bench on its fixture (60 values from 400.86
+to 484.82 mV, the same as run F2) and the fault caught, in 68.1 minutes (pytest 2.1, the spec's runs side
+by side 3,802 s, the fault's reruns 156 s). Wall times a run: search 41.6 (ss_cold) to 49.4 minutes
+(ff_hot), sleep 48.5, power 28.1, access 4.4, wake 2.2 to 2.9 a corner, margin 76 to 109 s a sample (the
+60 from 18 to 55 minutes into the run), sleep_edge 10.5 to 11.3, wake_edge 4.5 (ss_cold) and 6.6
+(ff_hot). The commits after it change only the README, notes, the review table, the Makefile's margin
+target (its sample count written out) and signoff/pending's own rows.
 
 C5, the clean-clone CI run of commit 2b92a12 (`bash .ci/run` with CI=true, an empty HOME and no standard
 input, shared/ beside it, one to three other ngspice runs on the machine): 18 tests passed, and
@@ -170,7 +185,8 @@ requirements.txt):
                     # the whole sign-off as its own step (`signoff run signoff/kompa.toml`), whose exit
                     # code is the target's; .ci/run calls it
 
-Other targets: `make bench BENCH=access CORNER=ss_cold` (one bench at one corner), `make blocks` (block
+Other targets: `make bench BENCH=access CORNER=ss_cold` (one bench at one corner), `make margin` and
+`make margin-macro` (the margin bench's 30 samples a corner, on the fixture and on the whole macro), `make blocks` (block
 benches), `make signoff` (the sign-off run alone), `make cases` (regenerates tests/cases/ from
 scripts/gen_cases.py), `make pending`.
 
@@ -200,7 +216,7 @@ OPEN: what failed is on the pending list.
 | folder | what |
 |---|---|
 | spice/ | one hand-written block a file, and kompa_top |
-| benches/ | search.sp, access.sp, wake.sp, sleep.sp and power.sp, the benches signed off, and sleep_edge.sp and wake_edge.sp on the fixture kompa_race.sp; margin.sp, run from signoff/kompa_margin.toml outside the CI (`make margin`); kompa_dut.sp (the macro as every bench instantiates it), post.py (figures from waveforms); write.sp is a draft of the first attempt, not in the sign-off configuration |
+| benches/ | search.sp, access.sp, wake.sp, sleep.sp and power.sp, the benches signed off, margin_fix.sp on the fixture kompa_marginfix.sp, and sleep_edge.sp and wake_edge.sp on the fixture kompa_race.sp; margin.sp, the whole-macro margin bench, run from signoff/kompa_margin.toml outside the CI (`make margin-macro`); kompa_dut.sp (the macro as every bench instantiates it), post.py (figures from waveforms); write.sp is a draft of the first attempt, not in the sign-off configuration |
 | benches/blocks/ | a block bench for each block, each deciding BLOCK PASS or BLOCK FAIL, and kompa_vddp_sleep.sp (the long-sleep level of VDDP) |
 | signoff/ | kompa.toml (the configuration), kompa.limits.toml (the locked specification), pending |
 | scripts/ | kompa_cases.py (the macro's function and stimulus), gen_cases.py (the benches' stimuli, expected results and the core bench's contents), runblock |

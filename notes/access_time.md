@@ -46,8 +46,9 @@ Each attempt is the access deck of run A1 at ss_cold on a copy of its netlist, r
 | 3 (T2 v3) | attempt 2, and FEN's delay element one delay gate instead of two | 10.11 | 10.42 |
 
 Attempts 2 and 3 are not taken into the design: each shortens a delay that buys match-line margin, and the
-margin bench that would judge them is not built yet. Even attempt 3 misses 8 ns by 2.1 ns, so the row
-stays unmet with 11.63 ns as the design's figure.
+margin bench has not judged them yet (on its fixture it now takes about 1.5 minutes a sample,
+notes/margin_fixture.md). Even attempt 3 misses 8 ns by 2.1 ns, so the row stays unmet with 11.63 ns as
+the design's figure.
 
 ## What would reach 8 ns
 

@@ -82,7 +82,7 @@ latch's load (item 1 below).
 
 - A mismatching row that hit in the previous search. Its DML droops more (notes/kompa_sense_dml_droop.md)
   and its latch favours a hit by about 35 mV more than after a miss. The bench measures only decisions
-  after a search with no hit.
+  after a search with no hit; the bench on the fixture measures it (notes/margin_fixture.md).
 - The run cost. One sample simulates 118.7 ns and takes 5 to 8 minutes of one core with seven other
   runs beside it, so the 60 runs of the specification need 6 to 7 core-hours. They do not fit beside the
   other runs within the CI's 90 minutes, so the bench is kept out of signoff/kompa.toml and the CI's run.

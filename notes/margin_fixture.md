@@ -3,9 +3,9 @@
 The margin bench benches/margin_fix.sp measures the sense margin on kompa_marginfix
 (benches/kompa_marginfix.sp), a fixture of the blocks that take part in one search. It simulates 79 ns
 and takes about a minute and a half a sample with eight other runs on the machine, where the
-whole-macro bench (benches/margin.sp) simulates 118.7 ns and takes six to eight minutes. You run it through
-a configuration that includes signoff/kompa.toml and names the deck as the bench margin, for example
-`signoff sim CONFIG margin --corner ff_hot --samples 2`.
+whole-macro bench (benches/margin.sp) simulates 118.7 ns and takes five to eight minutes. It is the bench
+margin of the sign-off configuration, and `make margin` runs its 30 samples at ff_hot and ss_cold
+(`signoff sim signoff/kompa.toml margin --corner C --samples 30`).
 
 ## Fixture
 
@@ -55,21 +55,22 @@ the search. decision0_ns to decision2_ns give each decision's time after the mea
 
 ## Results
 
-Run F1 took seeds 1 to 30 at each corner. Seeds 1 and 2 ran through `signoff sim CONFIG margin
---samples 2` (100 s at ff_hot and 87 s at ss_cold for the two side by side). The other seeds ran as the
-decks that signoff writes for a sample (the kit's mismatch sections, `.option seed=k`), each alone with
-`ngspice -b`, one or two at a time beside five to nine other ngspice runs. Seeds 20 and 21 at ss_cold and 22 to 26
-at ff_hot ran with the clock buffer's .ic of item 4 below, which moved the figures of seed 2 by at most
-0.24 mV. Flags were right in every finished sample, and no trial reached the end of its search. Seeds 20 and 21 at ss_cold
-stopped before that fix and finished with it. ff_hot seed 26 stopped with it (item 5), and ff_hot seeds 27
-to 30 were not run.
+Run F2 is `signoff sim signoff/kompa.toml margin --corner C --samples 30` at ff_hot and ss_cold with the
+deck as committed, eight samples side by side and nothing else on the machine: 87 to 96 s a sample at
+ff_hot and 81 to 99 s at ss_cold, 6.1 minutes of wall time a corner. The flags were right in every sample
+(no flag of rows 3 to 15 rose either), and no trial reached the end of its search.
 
-| corner | samples | margin_mv | match_mv | foot_mv (after a hit) | top_mv | offsets after a miss | offsets after a hit |
-|---|---|---|---|---|---|---|---|
-| ff_hot | 25 | 428.3 to 484.8 | 488.3 to 534.1 | 428.3 to 484.8 | 536.2 to 571.5 | -51.8 to -5.5 mV | -25.7 to 29.3 mV |
-| ss_cold | 30 | 401.1 to 447.4 | 490.9 to 527.9 | 401.1 to 447.4 | 429.8 to 458.3 | -21.9 to 14.3 mV | -23.2 to 24.4 mV |
+| corner | margin_mv | match_mv | foot_mv (after a hit) | top_mv | offsets after a miss | offsets after a hit |
+|---|---|---|---|---|---|---|
+| ff_hot | 428.3 to 484.8 | 488.3 to 534.1 | 428.3 to 484.8 | 535.7 to 571.5 | -51.8 to -4.3 mV | -25.7 to 29.4 mV |
+| ss_cold | 400.9 to 447.4 | 491.0 to 527.9 | 400.9 to 447.4 | 429.8 to 458.2 | -21.9 to 14.3 mV | -23.2 to 24.4 mV |
 
-A sample took 75 to 101 s of wall time and 7,200 to 8,450 Newton iterations (ff_hot about 8,100, ss_cold
+The break next to the foot, read after a hit, gives the smallest figure in every sample. At the decision
+its DML stands 452 to 464 mV above REF at ff_hot and 419 to 426 mV at ss_cold, and the break next to DML
+526 to 533 mV and 439 to 445 mV. The first trial runs of the deck (run F1, seeds 1 to 26 one or two at a
+time, before the fix of item 5) gave ranges within 0.3 mV of these where they finished.
+
+In run F1 a sample took 75 to 101 s of wall time and 7,200 to 8,450 Newton iterations (ff_hot about 8,100, ss_cold
 about 7,300). The nominal runs through `signoff sim` took 96 s at ff_hot and 86 s at ss_cold.
 
 DML minus REF at the decision agrees with the whole macro within a few mV. Over eighteen samples of the
