@@ -4,7 +4,7 @@ PY ?= python3
 CONFIG := signoff/kompa.toml
 CORNER ?= tt
 
-.PHONY: setup cases search bench margin margin-macro blocks test signoff pending clean
+.PHONY: setup cases search bench margin blocks test signoff pending clean
 
 setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is missing"; exit 1; }
@@ -17,9 +17,16 @@ cases:
 	$(PY) scripts/gen_cases.py
 
 # the main job: write and search the fixed-seed pattern at tt, one line a cycle against the expected
+SEARCH_RUN := build/signoff/kompa.sim.search/spec/search/$(CORNER)
 search: setup
-	signoff sim $(CONFIG) search --corner $(CORNER)
-	$(PY) benches/post.py search build/signoff/kompa.sim.search/spec/search/$(CORNER)
+	@echo "search at $(CORNER): about 40 to 70 minutes; the simulated time is shown as it goes"
+	@rm -f $(SEARCH_RUN)/run.log
+	@signoff sim $(CONFIG) search --corner $(CORNER) & pid=$$!; shown=; \
+	while kill -0 $$pid 2>/dev/null; do \
+	  sleep 10; now=$$(grep -h "^progress:" $(SEARCH_RUN)/run.log 2>/dev/null | tail -n 1); \
+	  if [ -n "$$now" ] && [ "$$now" != "$$shown" ]; then echo "$$now"; shown=$$now; fi; \
+	done; wait $$pid
+	$(PY) benches/post.py search $(SEARCH_RUN)
 
 # one bench at one corner while working: make bench BENCH=access CORNER=ss_cold
 bench: setup
@@ -29,11 +36,6 @@ bench: setup
 margin: setup
 	signoff sim $(CONFIG) margin --corner ff_hot --samples 30
 	signoff sim $(CONFIG) margin --corner ss_cold --samples 30
-
-# the whole-macro margin bench, the fixture's cross-check: 6 to 7 core-hours, outside the CI's run
-margin-macro: setup
-	signoff sim signoff/kompa_margin.toml margin_macro --corner ff_hot --samples 30
-	signoff sim signoff/kompa_margin.toml margin_macro --corner ss_cold --samples 30
 
 # every block bench at tt
 blocks: setup

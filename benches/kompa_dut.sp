@@ -1,9 +1,4 @@
-* kompa_dut: the macro as every KOMPA-MATCH bench instantiates it: kompa_top and the levels above the leaf
-* blocks, fed from {vdd} by the source VDD, every input through a kit buffer fed by its own source VBUF (the
-* bench's drivers: their current is not the macro's), each output loaded by 10 fF. Included by the
-* bench decks; their sources drive the buffers' inputs (CLK, WE, ...), the macro's pins are NAME_PIN. The
-* buffers and the always-on domain start from the .ic lines that scripts/kompa_cases.py writes with the
-* array's contents.
+* kompa_dut macro with its input buffers and output loads
 .include ../spice/kompa_top.sp
 .include ../spice/kompa_core.sp
 .include ../spice/kompa_popcount.sp

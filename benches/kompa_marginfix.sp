@@ -1,12 +1,4 @@
 * kompa_marginfix margin fixture: timing, search-line drivers, replica row, word rows 0 to 2, 16 sense blocks, encoder
-* kompa_top cut down to the blocks that set the sense margin of one search. Rows 0 to 2 are whole word rows
-* of kompa_core. The other 13 rows keep their sense blocks, and of their cells only one conducting
-* parameter stack (their count is one bit off the key's) and the junctions of the links on their lines.
-* Their gates on the K, PSL and PSLB lines are lumped by m with the core's wire estimates.
-* The key, count and command registers whose outputs stay the same in every search of the bench (ten key
-* bits, the count, WRT and the address) are reduced to the inverter on their clock pin, lumped by m, so
-* CLKB keeps its load. The popcount, decoder, write drivers and the header's clamps and drivers hold still
-* in a search and are left out. VDDP keeps the header's PMOS, gate low. RSTB is held high.
 
 * rows 3 to 15: one parameter stack conducts, links and stacks that are off load their lines
 .subckt kompa_marginfix_rowfail PSLX PREB FEN SAE REF SLP HITN MISSN VDDP VSS

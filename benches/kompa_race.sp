@@ -1,15 +1,4 @@
-* kompa_race sleep and wake race fixture
-* kompa_top cut down to what takes part in a write, a search, a sleep and a wake: the header, the command,
-* address and data registers with their READY and SLEEPB gating, the timing block, the decoder, the write
-* drivers, word rows 0 and 6 with their sense blocks and the replica row, and for a bench that searches the
-* search-line drivers and the encoder. The macro costs too much for a sweep of 27 runs, and the other 14
-* rows only load the shared lines, so each of their lines carries the same devices lumped by m and the
-* core's wire estimate. The popcount is left out, because its inputs settle long before any edge here: the
-* count C comes from the bench.
-* Row 6 is the word under test. Row 0 is where the reset address points, so a write cut by the reset
-* would land there; it also serves as a same-count miss in a search.
-* The including deck sets race_search. A bench that only writes sets it to 0, which leaves out a fifth of
-* the devices and holds the search lines and the flag inputs low, as the reset does.
+* kompa_race race fixture: header, registers, timing, decoder, write drivers, rows 0 and 6, replica row, search side if race_search=1
 
 * one word row with its sense block and wire loads
 .subckt kompa_race_row BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BLP0 BLP1 BLP2 BLP3
@@ -246,7 +235,7 @@ CWREF REF VSS 11f
 CWSLP SLP VSS 11f
 .ends kompa_race
 
-* supplies and the bench's input buffers, as in kompa_dut.sp
+* supplies and the bench's input buffers, as in the macro benches
 VDD VDD 0 {vdd}
 VBUF VBUF 0 {vdd}
 XBCLK CLK_PIN CLK VBUF 0 sg13g2_buf_2

@@ -146,10 +146,10 @@ def bench_search(info, t, cols, vdd):
 
 
 def bench_access(info, t, cols, vdd):
-    """Worst time from CLK's 50% to the last hit flag settled within 10% of its rail, over the searches; a
+    """Worst time from CLK's 50% at the macro's pin to the last hit flag settled within 10% of its rail, over the searches; a
     search whose flags are wrong at the reading instant never had valid flags and counts as the whole
     period. t_hitaddr_ns is the same for HITANY and HITADDR."""
-    clk = col(cols, "clk")
+    clk = col(cols, "clk_pin")
     errors = compare(info["cycles"], t, cols, vdd, verbose=True)
     worst, worst_addr = 0.0, 0.0
     for c in info["cycles"]:
@@ -195,10 +195,7 @@ def bench_wake(info, t, cols, vdd):
     if t_wake is None:
         t_wake = t[-1] - t0
     vddp = col(cols, "xdut.vddp")
-    key = next((k for k in ("i(vdd)", "vdd#branch") if k in cols), None)
-    if key is None:
-        fail("out.txt has no column i(vdd)")
-    i_vdd = -cols[key]
+    i_vdd = supply_current(cols)
     m = (t >= t0) & (t <= t0 + 10e-9)
     t_ready = cross(t, col(cols, "xdut.ready"), vdd / 2, t0, falling=False)
     t_rstb = cross(t, col(cols, "xdut.rstb"), vdd / 2, t0, falling=False)
@@ -212,11 +209,40 @@ def bench_wake(info, t, cols, vdd):
     print(f"t_ready_ns = {(t_ready - t0) * 1e9 if t_ready else -1:.4f}")
 
 
+def supply_current(cols):
+    key = next((k for k in ("i(vdd)", "vdd#branch") if k in cols), None)
+    if key is None:
+        fail("out.txt has no column i(vdd)")
+    return -cols[key]
+
+
+def mean_over(t, y, span_ns):
+    """Time average of y over span_ns (trapezoids on the simulator's own points)."""
+    t0, t1 = span_ns[0] * 1e-9, span_ns[1] * 1e-9
+    if t0 < t[0] or t1 > t[-1]:
+        fail(f"the run does not cover {span_ns} ns")
+    m = (t > t0) & (t < t1)
+    ts = np.concatenate(([t0], t[m], [t1]))
+    ys = np.concatenate(([np.interp(t0, t, y)], y[m], [np.interp(t1, t, y)]))
+    return float(np.sum((ys[1:] + ys[:-1]) * np.diff(ts)) / 2 / (t1 - t0))
+
+
 def bench_sleep(info, t, cols, vdd):
-    """readback_errors: after the wake, words not found alone at their own address, plus hits of the
-    same-count neighbour keys (specification); last_write_errors: the same for word 6, written at the edge
-    before SLEEP; flags_after_wake_errors: flags, HITANY and HITADDR bits high just before the first search
-    after the wake; outputs_in_sleep_errors: the same, read at eight instants of the sleep."""
+    """i_sleep_ua: the supply's mean current over the last 100 ns of the clocked sleep; i_stopped_ua: the
+    same over the last microsecond of the stopped clock, before the inputs move; readback_errors: after the
+    wake, words not found alone at their own address, plus hits of the same-count neighbour keys
+    (specification); last_write_errors: the same for word 6, written at the edge before SLEEP;
+    flags_after_wake_errors: flags, HITANY and HITADDR bits high just before the first search after the wake;
+    outputs_in_sleep_errors: the same, read at eight instants of the sleep."""
+    i_vdd = supply_current(cols)
+    vddp = col(cols, "xdut.vddp")
+    w, ws = info["window_ns"], info["stopped_window_ns"]
+    print(f"i_sleep_ua = {mean_over(t, i_vdd, w) * 1e6:.4f}")
+    print(f"i_stopped_ua = {mean_over(t, i_vdd, ws) * 1e6:.4f}")
+    print(f"vddp_stopped_mv = {at(t, vddp, ws[1]) * 1e3:.2f}")
+    print(f"vddp_window_start_mv = {at(t, vddp, w[0]) * 1e3:.2f}")
+    print(f"vddp_window_end_mv = {at(t, vddp, w[1]) * 1e3:.2f}")
+
     cycles, kw = info["cycles"], info["k_wake"]
     after = cycles[kw:]
     readback, last = 0, 0

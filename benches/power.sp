@@ -1,15 +1,12 @@
-KOMPA-MATCH power bench (specification, power.p_active_mw): mean supply power of the macro (the source VDD;
-* the bench's input buffers have their own) over 32 back-to-back searches at 50 MHz with random keys, half
-* of them stored words, and random contents from a fixed seed (tests/cases/power_stim.sp), outputs loaded
-* by 10 fF. The window runs from the first search's edge (22 ns) to the edge after the last (662 ns).
-* e_search_pj is the mean energy a search; benches/post.py prints the searches' errors.
+KOMPA-MATCH power bench
 .include kompa_dut.sp
 .include ../tests/cases/power_stim.sp
 .control
 set num_threads=1
 save v(CLK) v(HIT0) v(HIT1) v(HIT2) v(HIT3) v(HIT4) v(HIT5) v(HIT6) v(HIT7) v(HIT8) v(HIT9) v(HIT10) v(HIT11) v(HIT12) v(HIT13) v(HIT14) v(HIT15) v(HITANY) v(HITADDR0) v(HITADDR1) v(HITADDR2) v(HITADDR3) v(VDD) i(VDD)
-* steps of at most 100 ps (the tran line's last value): the reasons are in kompa_dut.sp
+* steps of at most 100 ps, for the reasons in kompa_dut.sp
 tran 0.1n 663n 0 0.1n uic
+rusage time totiter
 meas tran i_avg avg i(VDD) from=22n to=662n
 meas tran v_dd find v(VDD) at=30n
 let p_active_mw = -i_avg*v_dd*1e3

@@ -122,19 +122,19 @@ def wake():
                          "cycles": cycle_info(cycles, t_first, m)})
 
 
-SLEEP_LEVEL_V = 0.0296   # VDDP's long-sleep level at ff_hot (benches/blocks/kompa_vddp_sleep.sp)
+SLEEP_STOPPED = 5000   # idle cycles with the clock stopped: 100 us asleep (design review D27)
+SLEEP_CLOCKED = 11     # refused commands at the edges that follow: 220 ns with the clock running
 
 
 def sleep():
-    # Design review D10, D17, D19, D7. A search sets a flag; edge N = 1 samples the last write (word 6 to the
-    # complement of its preload, design review D15) and SLEEP rises 0.2 ns after edge N. While SLEEP is high
-    # the clock runs and every edge presents a command: writes of other values to every address in turn and
-    # searches, all of which must be refused (the edge at which SLEEP falls is idle: that race is the
-    # wake_edge bench's). 2.06 us asleep; from 100 ns into it until the last microsecond
-    # the bench's switch holds VDDP at its long-sleep level (design review D19), then opens: the sleep current
-    # is the mean over that last microsecond. SLEEP falls 20 ns before an edge; the flags must read 0 just
-    # before that edge's search; then every word is searched alone and a same-count neighbour key of each
-    # (one 1 moved to a 0) must hit nothing.
+    # Design review D10, D17, D19, D27, D30, D7. A search sets a flag; edge 1 samples the last write (word 6
+    # to the complement of its preload, design review D15) and SLEEP rises 0.2 ns after it. The clock then
+    # stops for 100 us, long enough for VDDP and the sleeping periphery to reach their long-sleep levels with
+    # nothing holding them; then it runs for 220 ns with a command at every edge (writes of other values and
+    # searches, all to be refused). The sleep current is the mean over the last 100 ns of that. SLEEP falls at
+    # the next edge, which is idle (that race is the wake_edge bench's); the flags must read 0 just before the
+    # first search 20 ns later; then every word is searched alone and against a same-count neighbour key (one
+    # 1 moved to a 0), which must hit nothing: a lost stored 1 still hits its own key (design review D30).
     seed = 7004
     rng = random.Random(seed)
     words = []
@@ -151,8 +151,8 @@ def sleep():
     codes[6] = kc.popcount(new6) ^ kc.EMPTY           # D15: the preload differs from the write in all 16 bits
     final = list(words)
     final[6] = new6
-    sleep_edges = 103                                  # edges 2..104 fall inside SLEEP high
-    k_wake = 2 + sleep_edges                           # first edge after the wake
+    k_clock = 2 + SLEEP_STOPPED                        # first edge of the running clock in sleep
+    k_wake = k_clock + SLEEP_CLOCKED + 1               # first edge after the wake
     t_sleep_on = kc.edge_time(1) + 0.2e-9
     t_sleep_off = kc.edge_time(k_wake) - kc.PERIOD
     neighbours = []
@@ -165,36 +165,42 @@ def sleep():
                 break
         neighbours.append(k)
     refused = []
-    for i in range(sleep_edges - 1):
+    for i in range(SLEEP_CLOCKED):
         if i % 2 == 0:
             a = (i // 2) % 16
             refused.append(("W", a, final[a] ^ 0xFFF, 1))
         else:
             refused.append(("S", final[(i // 2) % 16]))
-    refused.append(("I",))                             # the edge at which SLEEP falls: left to wake_edge
+    refused.append(("I",))                             # the edge at which SLEEP falls
     after = []
     for v, k in zip(final, neighbours):
         after += [("S", v), ("S", k)]
-    cycles = [("S", words[2]), ("W", 6, new6, 1)] + refused + after
-    window = [t_sleep_off - 1000e-9, t_sleep_off]
+    cycles = [("S", words[2]), ("W", 6, new6, 1)] + [("I",)] * SLEEP_STOPPED + refused + after
+    t_clock = kc.edge_time(k_clock)
+    window = [t_sleep_off - 100.5e-9, t_sleep_off - 0.5e-9]
+    stopped_window = [t_clock - kc.INPUT_LEAD - 1000.5e-9, t_clock - kc.INPUT_LEAD - 0.5e-9]
     stim = kc.stimulus(cycles, sleep=[(t_sleep_on, 1), (t_sleep_off, 0)],
+                       clock_off=(kc.edge_time(2) - 1e-9, t_clock - 1e-9),
                        guard=[(0.0, kc.edge_time(2) + 20e-9), (t_sleep_off - 1e-9, kc.edge_time(len(cycles)))],
-                       title=f"sleep: the last write at the edge before SLEEP, 2.06 us asleep with the clock and commands running, read-back, seed {seed}")
+                       title=f"sleep: the last write at the edge before SLEEP, 100 us asleep with the clock stopped, 220 ns with it running, read-back, seed {seed}")
     stim += kc.initial_contents(words, codes)
     # expected: the model runs the search and the write, skips the refused commands (the flags are 0 in
     # sleep and after the wake until the first search), then the read-back
     info_cycles = cycle_info(cycles[:2], kc.T_FIRST, m)
     for k, c in enumerate(refused):
-        info_cycles.append({"op": c[0], "args": list(c[1:]), "edge_ns": kc.edge_time(2 + k) * 1e9,
+        info_cycles.append({"op": c[0], "args": list(c[1:]), "edge_ns": kc.edge_time(k_clock + k) * 1e9,
                             "flags": 0, "any": 0, "addr": 0, "refused": True})
     m.flags = 0
     for k, (c, e) in enumerate(zip(after, kc.expected(after, m))):
         info_cycles.append({"op": c[0], "args": list(c[1:]), "edge_ns": kc.edge_time(k_wake + k) * 1e9,
                             "flags": e[0], "any": e[1], "addr": e[2]})
-    info = {"bench": "sleep", "seed": seed, "t_first_ns": kc.T_FIRST * 1e9,
-            "sleep_on_ns": t_sleep_on * 1e9, "sleep_off_ns": t_sleep_off * 1e9,
-            "vddp_hold_ns": [t_sleep_on * 1e9 + 100, window[0] * 1e9], "vddp_level_v": SLEEP_LEVEL_V,
-            "window_ns": [window[0] * 1e9, window[1] * 1e9], "k_wake": k_wake,
+    ns = lambda x: round(x * 1e9, 3)
+    info = {"bench": "sleep", "seed": seed, "t_first_ns": ns(kc.T_FIRST),
+            "sleep_on_ns": ns(t_sleep_on), "sleep_off_ns": ns(t_sleep_off),
+            "clock_start_ns": ns(t_clock), "end_ns": ns(kc.edge_time(len(cycles))),
+            "window_ns": [ns(window[0]), ns(window[1])],
+            "stopped_window_ns": [ns(stopped_window[0]), ns(stopped_window[1])],
+            "k_wake": 2 + len(refused),
             "last_write": {"addr": 6, "preloaded": pre6, "preloaded_code": codes[6], "written": new6},
             "cycles": info_cycles}
     write("sleep", stim, info)

@@ -8,11 +8,12 @@ evaluate their NAND-type data match line, so a data mismatch can only be a store
 data cells need one polarity only (7T). Between frames the periphery is power-gated behind a PMOS header
 while the array keeps its contents; it searches correctly within tens of nanoseconds of wake.
 
-Status: the first milestone is closed on the schematic, and every transistor row of the second milestone
-has its bench. The whole macro in transistors writes and searches its fixed-seed pattern at all five
-corners, wakes within 32 ns at every corner, sleeps at 0.80 uA at ff_hot with its contents intact,
-searches at 0.20 mW at tt, and keeps a sense margin above 400 mV over 30 mismatch samples at each of
-ff_hot and ss_cold. Access at ss_cold is 11.6 ns against 8 ns and is not met. Nothing is drawn yet.
+Status: the first milestone is closed on the schematic, and every transistor row of the first two
+milestones runs in the sign-off. The whole macro in transistors writes and searches its fixed-seed
+pattern at all five corners, wakes within 32 ns at every corner, sleeps at 0.89 uA at ff_hot after
+100 us asleep with its contents intact, powers up asleep, searches at 0.20 mW at tt, and keeps a sense
+margin above 400 mV over 30 mismatch samples at each of ff_hot and ss_cold. Access at ss_cold is 11.5 ns
+against 8 ns and is not met. Nothing is drawn yet.
 
 ## Block diagram
 
@@ -55,20 +56,35 @@ nothing is extracted yet. The run that made each figure is named below the table
 | search_typical: wrong flags and addresses over the pattern | 0 | 0 errors over 54 cycles (17 writes, 33 searches, an idle cycle) | tt | S7 | met |
 | search_count (project): searches the pattern made | at least 32 | 33 | tt | S7 | met |
 | search_corners: the same pattern at every corner, extracted array | 0 | 0 errors at tt, ss_cold, ff_hot, sf_cold and fs_hot, each over the whole pattern | every | S7 | met on the schematic; the extracted array waits for the layout (pending key layout) |
-| access_slow: CLK to the last hit flag settled, ss_cold, extracted | at most 8 ns | 11.63 ns (HITANY and HITADDR 11.94 ns), errors 0 | ss_cold | A1 | not met after three recorded attempts (notes/access_time.md) |
-| sense_margin: match line against REF at each latch's decision, less its offset, worst of the samples | at least 120 mV | 428.3 mV (ff_hot), 400.9 mV (ss_cold) on the fixture, 30 mismatch samples a corner, the break next to the foot read after a hit, flags right in each; on the whole macro, after a miss only, 467.0 and 402.1 mV | ff_hot, ss_cold | F2, C6; M4, M5 | met |
+| access_slow: CLK at the macro's pin to the last hit flag settled, ss_cold, extracted | at most 8 ns | 11.53 ns (HITANY and HITADDR 11.84 ns), errors 0 | ss_cold | A2 | not met after three recorded attempts (notes/access_time.md) |
+| sense_margin: match line against REF at each latch's decision, less its offset, worst of the samples | at least 120 mV | 428.3 mV (ff_hot), 400.9 mV (ss_cold) on the fixture, 30 mismatch samples a corner, the break next to the foot read after a hit, flags right in each; on the whole macro, after a miss only, 467.0 and 402.1 mV | ff_hot, ss_cold | F2, C7; M4, M5 | met |
 | wake: SLEEP falling to the first correct flags | at most 40 ns | 26.78, 31.89, 24.99, 29.47, 25.83 ns | tt, ss_cold, ff_hot, sf_cold, fs_hot | A1 | met |
 | wake_start (project): VDDP when SLEEP falls | at most 50 mV | 0.31, 0.74, 1.15, 0.15, 0.39 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot | A1 | met |
-| sleep_current: mean supply current over the last microsecond of a 2.06 us sleep | at most 2 uA (stretch 1 uA) | 0.80 uA | ff_hot | A1 | met, stretch met |
-| sleep_retention: words not found alone after the wake, plus neighbour-key hits | 0 | 0 over 16 words and 16 same-count neighbour keys | ff_hot | A1 | met |
-| sleep_last_write (project): the word written at the edge before SLEEP rose | 0 | 0 (preloaded 0x277, written and read back 0xD88) | ff_hot | A1 | met |
-| sleep_edge (project): words neither wholly old nor wholly new when SLEEP rises from 0.3 ns before to 1 ns after a write's edge, 27 points | 0 | 0 at each (24, 22 and 22 of 27 writes taken whole, the rest refused whole) | ss_cold, ff_hot, sf_cold | S1, C5 | met |
-| wake_edge (project): commands at a first edge from 1 ns before to 5 ns after the release neither refused whole nor right | 0 | 0 at each (2 and 4 of 12 commands taken) | ss_cold, ff_hot | W1, C5 | met |
+| sleep_current: mean supply current over the last 100 ns of 220 ns of clocked sleep, after 100 us asleep with the clock stopped | at most 2 uA (stretch 1 uA) | 0.890 uA (0.805 uA with the clock stopped, VDDP 29.61 mV); the long-sleep deck draws 0.931 uA at the same VDDP, a gap not yet explained (pending sleep_level_gap) | ff_hot | L1 | met, stretch met |
+| sleep_retention: own-key misses and same-count neighbour-key hits after the wake | 0 | 0 over 16 words and 16 neighbour keys | ff_hot | L1 | met |
+| sleep_last_write (project): the word written at the edge before SLEEP rose | 0 | 0 (preloaded 0x277, written and read back 0xD88) | ff_hot | L1 | met |
+| sleep_edge (project): words neither wholly old nor wholly new when SLEEP rises across a write's edge, 12 points | 0 | 0 at each (9, 7 and 7 of 12 writes taken whole, the rest refused whole) | ss_cold, sf_cold, ff_hot | S2 | met |
+| wake_edge (project): writes at a first edge across READY's crossing and between the release and READY, neither refused whole nor whole | 0 | 0 at each (4, 6 and 6 of 17 taken) | ss_cold, ff_hot, sf_cold | W2 | met |
+| wake_edge_search (project): searches at such an edge whose flags are neither all 0 nor right | 0 | 0 (5 of 17 taken) | ss_cold | W2 | met |
+| power_up (project): a 1 us supply ramp with SLEEP high comes up asleep with the header off and no crowbar, then wakes, writes and searches right | 0 | 0 at each (0.017 and 0.954 uA after the ramp) | ss_cold, ff_hot | P1 | met |
 | active_power: 32 random searches at 50 MHz into 10 fF | at most 0.3 mW | 0.202 mW (4.04 pJ a search), errors 0 | tt | A1 | met |
 | planted fault tests/faults/popcount_stuck.patch (count bit 1 stuck at 0) | must fail wake | the first search (0x6B1, count 6) misses word 5, t_wake_ns 46.80 at tt (A1F); caught at the wake row's corners in C3 | tt, every | A1F, C3 | caught |
 | model_energy, model_fraction, test_bench, test_transistor, flow_setup, flow_hold, flow_drc | | | | | not built yet (third milestone) |
 
-Runs: S7, copies of the decks that `signoff sim signoff/kompa.toml search --corner C` writes, with the
+Runs of this change, each `signoff sim signoff/kompa.toml BENCH --corner C` on the working tree of this
+commit, with three to eight other ngspice runs on the machine:
+- A2, access at ss_cold: 4.4 minutes. CLK is now taken at the macro's pin, after the bench's kit buffer.
+- L1, sleep at ff_hot: 42.2 minutes (100,941 simulated ns, of which about 800 busy). L2 is the long-sleep
+  deck (`scripts/runblock benches/blocks/kompa_vddp_sleep.sp ff_hot`) run again beside it: 29.58 mV and
+  0.931 uA, as when it was written.
+- S8, `make search` at tt on this commit's tree: errors 0, 33 searches, 50.5 minutes (3,023 CPU seconds,
+  98,402 Newton iterations; 1.2% more iterations than before, for the stops that print the progress).
+- S2 and W2, the race benches at their corners (notes/race_benches.md): sleep_edge 4.3 to 4.8 minutes a
+  corner, wake_edge 7.2 to 10.3 and wake_edge_search 7.5.
+- P1, power_up at ss_cold and ff_hot (notes/power_up.md): 10.1 minutes each.
+- F3, the margin fixture on seeds 13 to 15 beside the whole-macro run M5 (notes/margin_bench.md).
+
+S7, copies of the decks that `signoff sim signoff/kompa.toml search --corner C` writes, with the
 netlist and stimulus of commit aa0bc4c (the decks were written from a copy of the tree whose spice/,
 stimulus and bench devices compare equal to that commit's), each run with `ngspice -b` in its own folder
 and read with `python3 benches/post.py search FOLDER`, the five corners side by side with four to nine
@@ -100,12 +116,20 @@ F2, `signoff sim signoff/kompa.toml margin --corner C --samples 30` at ff_hot an
 margin bench on its fixture (benches/margin_fix.sp, commit 3992be3), eight samples side by side, with one
 other run on the machine for the first minute: 87 to 99 s a sample (79 simulated ns), 6.1 minutes a corner. The fixture is
 described in notes/margin_fixture.md. M4 and M5 ran the whole-macro bench, then named margin in
-signoff/kompa_margin.toml and now margin_macro.
+signoff/kompa_margin.toml; that bench and its configuration were removed after commit 07a4a7e, once
+run F3 had set the fixture beside it on the same seeds (notes/margin_bench.md).
 
 S1 and W1, `signoff sim signoff/kompa.toml sleep_edge --corner C` (and wake_edge) with the race benches
 of commit 52444c6 standing in a working copy of the configuration, with other ngspice runs on the machine:
 sleep_edge 12.6 (ss_cold), 14.2 (ff_hot) and 13.2 minutes (sf_cold), wake_edge 5.2 (ss_cold) and 8.0
 minutes (ff_hot). The benches and their fixture are described in notes/race_benches.md.
+
+C7, the clean-clone CI run of commit 07a4a7e (`bash .ci/run` with CI=true, an empty HOME and no standard
+input, shared/ beside it, nothing else on the machine): 18 tests passed, and `signoff run` ended SIGNOFF
+OPEN with the rows of C6 met and the fault caught, in 70.7 minutes (pytest 2.0, the spec's runs side by
+side 3,957 s, the fault's reruns 158 s). Wall times a run: search 44.8 (ss_cold) to 52.4 minutes
+(ff_hot), sleep 51.0, power 29.7, access 4.4, wake 2.3 to 3.0 a corner, margin 77 to 110 s a sample,
+sleep_edge 10.5 to 11.4, wake_edge 4.5 (ss_cold) and 6.4 (ff_hot).
 
 C6, the clean-clone CI run of commit 3992be3 (`bash .ci/run` with CI=true, an empty HOME and no standard
 input, shared/ beside it, nothing else on the machine): 18 tests passed, and `signoff run` ended SIGNOFF
@@ -155,15 +179,50 @@ Block benches (`scripts/runblock benches/blocks/NAME_tb.sp CORNER`, each a few t
 | kompa_timing_tb | phase order, BUSY, READY, REF at SAE | tt, ss_cold, ff_hot, sf_cold, fs_hot | pass; REF/VDDP 0.504, 0.501, 0.507, 0.504, 0.504 |
 | kompa_encoder_tb | flags, HITANY held high between two hits | tt, ss_cold, ff_hot | pass |
 | kompa_vddp_sleep | VDDP's long-sleep level, whole macro asleep for 200 us | ff_hot | 29.6 mV from 0 V and from VDD; 0.93 uA from VDD |
+| kompa_wsel_tb | header, timing block and decoder: writes whose A3:A2 change after a write and after a search (design review D26) | tt, ss_cold, ff_hot, sf_cold, fs_hot | pass; WS and WG of rows not addressed move at most 0.36 mV; the old high predecode leads the new low one by 303 to 495 ps (run X1, 7 to 8 minutes a corner) |
 
 Their figures are in notes/kompa_cell7_set.md, notes/kompa_header.md and notes/ref_caps.md.
 
-Run cost: the search run at tt took 4,063 CPU seconds of analysis for its 1,102 simulated ns, 3.7 s a
-simulated ns (97,239 Newton iterations, 88 a ns), with between five and eleven ngspice runs on the machine; the other corners took
-3.2 (ss_cold) to 3.8 (ff_hot) s a ns. Iterations cost about 25 ms each with one run on the machine and
-about 40 to 60 ms with eight (notes/sim_speed.md), so CI's five runs side by side cost less a ns than
-that. trtol 20 or 12 would cut the iterations by a quarter, but they stopped the deck (signoff/pending,
-trtol).
+## Benches
+
+Every macro bench instantiates kompa_top through benches/kompa_dut.sp, which feeds every input through a
+kit buffer and loads every output with 10 fF. Stimuli, start states and expected results are generated
+into tests/cases/ by scripts/gen_cases.py, and benches/post.py prints the figures from the waveforms.
+
+| bench | deck | what it runs |
+|---|---|---|
+| search | search.sp | the fixed-seed pattern of tests/cases/search_pattern.txt: 17 writes and 33 searches, flags, HITANY and HITADDR read 18 ns after each edge; a checker stops the run at the first wrong cycle |
+| access | access.sp | five searches that hit one word, three words and none, contents preloaded; CLK's 50% at the macro's pin to the last flag within 10% of its rail |
+| wake | wake.sp | VDDP and the periphery held at 0 V by a bench switch until 1 ns before SLEEP falls at 4 ns; searches from 24 ns; SLEEP's 50% at the pin to the first right flags |
+| sleep | sleep.sp | a search and a write, SLEEP 0.2 ns after the write's edge; 100 us asleep with the clock stopped and nothing on VDDP; 220 ns of clocked sleep with a command at every edge (all refused), the current over its last 100 ns; wake; flags read 0; every word searched alone and against a same-count neighbour key |
+| power | power.sp | 32 back-to-back random searches at 50 MHz, mean power of the macro's supply from the first search's edge to the edge after the last |
+| power_up | power_up.sp | VDD ramped from 0 V in 1 us with SLEEP high and no .ic; state and current after the ramp, then a wake, a write and two searches (notes/power_up.md) |
+| margin | margin_fix.sp | on its fixture, a search that hits the foot-side row, then the measured search; each count-passed latch read at its decision, then its offset found (notes/margin_fixture.md) |
+| sleep_edge, wake_edge, wake_edge_search | sleep_edge.sp, wake_edge.sp, wake_edge_search.sp | on the race fixture, SLEEP's rise across a write's edge, and the first edge after a wake across READY's crossing (notes/race_benches.md) |
+
+## Run cost
+
+Each bench's cost, measured on this machine (ngspice-45, one thread a run, 8 cores). The wall times of
+C7 are with seven other runs beside each, where a Newton iteration costs about twice what it costs alone.
+The budget is the line of the plan's simulation budget, in core-minutes at 3.5 s a simulated ns.
+
+| bench | simulated ns a run | runs | wall a run | s a simulated ns | core-minutes | budget | run |
+|---|---|---|---|---|---|---|---|
+| search | 1,102 | 5 corners | 44.8 to 52.4 min | 2.44 to 2.85 | 248 | 320 | C7 |
+| search at tt, `make search` | 1,102 | 1 | 50.5 min | 2.74 | 51 | | S8 |
+| sleep | 100,941 (about 800 busy) | ff_hot | 42.2 min | 3.2 a busy ns | 42 | 50 | L1 |
+| power | 663 | tt | 29.7 min | 2.68 | 30 | 38 | C7 |
+| access | 121 | ss_cold | 4.4 min | 2.16 | 4 | 7 | C7, A2 |
+| wake | 63 | 5 corners | 2.3 to 3.0 min | 2.2 to 2.8 | 13 | 20 | C7 |
+| margin, on its fixture | 79 | 60 samples | 77 to 110 s | 1.0 to 1.4 | 92 | 90 | C7 |
+| sleep_edge | 12 wakes of about 20 ns | 3 corners | 4.3 to 4.8 min | | 14 | 40 for both race benches | S2 |
+| wake_edge, wake_edge_search | 17 wakes of about 25 ns | 4 runs | 7.2 to 10.3 min | | 33 | | W2 |
+| power_up | 1,280 (about 80 busy) | ss_cold, ff_hot | 10.1 min | | 20 | none | P1 |
+
+The whole sign-off took 70.7 minutes in C7, with CI's aim of 30 out of reach at this simulator's cost
+(the five search runs alone need about 45 minutes of eight cores). notes/sim_speed.md compares each bench
+with its budget. trtol 20 or 12 would cut the iterations by a quarter, but they stopped the search deck
+(signoff/pending, trtol).
 
 ![The search pattern at tt](doc/fig/search_tt.png)
 
@@ -180,13 +239,14 @@ of this project's kind these two commands do all the set-up themselves (Python p
 requirements.txt):
 
     make search     # the main job: writes and searches the fixed-seed pattern at tt, one line a cycle
-                    # (key, flags, address) against the expected; about 30 to 50 minutes
+                    # (key, flags, address) against the expected; about 50 minutes, with the
+                    # simulated time shown every 10 ns as it runs
     make test       # the tests (cases, every block bench at tt) with pytest, then
                     # the whole sign-off as its own step (`signoff run signoff/kompa.toml`), whose exit
                     # code is the target's; .ci/run calls it
 
-Other targets: `make bench BENCH=access CORNER=ss_cold` (one bench at one corner), `make margin` and
-`make margin-macro` (the margin bench's 30 samples a corner, on the fixture and on the whole macro), `make blocks` (block
+Other targets: `make bench BENCH=access CORNER=ss_cold` (one bench at one corner), `make margin` (the
+margin bench's 30 samples a corner, on its fixture), `make blocks` (block
 benches), `make signoff` (the sign-off run alone), `make cases` (regenerates tests/cases/ from
 scripts/gen_cases.py), `make pending`.
 
@@ -195,9 +255,10 @@ OPEN: what failed is on the pending list.
 
 ## Using the macro
 
-- After power-up the parameter cells hold random codes and the periphery's registers are undefined: hold
-  SLEEP high at power-up (the header's reset is the only reset), then write every word (VALID=0 clears
-  one) before the first search.
+- Hold SLEEP high from the start of the supply ramp (the header's reset is the only reset). The macro
+  then comes up asleep with its header off and no crowbar current (power_up bench, run P1). The array's
+  contents are undefined after power-up (in run P1 every cell came up at 1, the empty code), so write
+  every word (VALID=0 clears one) before the first search.
 - Inputs are sampled at CLK rising. D, VALID and WE pass the ones count before their register, so they
   need its setup (2.2 ns at ss_cold); the search bench changes every input 3.2 ns before its edge.
 - A write occupies its cycle; flags hold through writes and idle cycles and read 0 after wake until the
@@ -216,7 +277,7 @@ OPEN: what failed is on the pending list.
 | folder | what |
 |---|---|
 | spice/ | one hand-written block a file, and kompa_top |
-| benches/ | search.sp, access.sp, wake.sp, sleep.sp and power.sp, the benches signed off, margin_fix.sp on the fixture kompa_marginfix.sp, and sleep_edge.sp and wake_edge.sp on the fixture kompa_race.sp; margin.sp, the whole-macro margin bench, run from signoff/kompa_margin.toml outside the CI (`make margin-macro`); kompa_dut.sp (the macro as every bench instantiates it), post.py (figures from waveforms); write.sp is a draft of the first attempt, not in the sign-off configuration |
+| benches/ | search.sp, access.sp, wake.sp, sleep.sp, power.sp and power_up.sp on the macro; margin_fix.sp on the fixture kompa_marginfix.sp; sleep_edge.sp, wake_edge.sp and wake_edge_search.sp on the fixture kompa_race.sp; kompa_dut.sp (the macro as every macro bench instantiates it), post.py (figures from waveforms); write.sp is a draft of the first attempt, not in the sign-off configuration |
 | benches/blocks/ | a block bench for each block, each deciding BLOCK PASS or BLOCK FAIL, and kompa_vddp_sleep.sp (the long-sleep level of VDDP) |
 | signoff/ | kompa.toml (the configuration), kompa.limits.toml (the locked specification), pending |
 | scripts/ | kompa_cases.py (the macro's function and stimulus), gen_cases.py (the benches' stimuli, expected results and the core bench's contents), runblock |

@@ -3,7 +3,8 @@
 The margin bench benches/margin_fix.sp measures the sense margin on kompa_marginfix
 (benches/kompa_marginfix.sp), a fixture of the blocks that take part in one search. It simulates 79 ns
 and takes about a minute and a half a sample with eight other runs on the machine, where the
-whole-macro bench (benches/margin.sp) simulates 118.7 ns and takes five to eight minutes. It is the bench
+whole-macro bench it replaced (benches/margin.sp, removed after commit 07a4a7e) simulated 118.7 ns and took
+five to eight minutes. It is the bench
 margin of the sign-off configuration, and `make margin` runs its 30 samples at ff_hot and ss_cold
 (`signoff sim signoff/kompa.toml margin --corner C --samples 30`).
 

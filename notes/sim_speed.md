@@ -99,3 +99,29 @@ Measured in the clean-clone CI run of commit 916fa00: the five search runs side 
 (ss_cold ended at its cycle 19 by the checker), the fault's rerun, alone on the machine, 18 minutes for its
 417 ns: about 2.5 s a simulated ns in both, so the runs are not slowed by each other here, and the wall time
 is the longest search run plus the fault's. .ci/run took 66.2 minutes, over the issue's 60 (pending ci_time).
+
+# Each bench against its line of the simulation budget
+
+The plan's simulation budget prices every bench in core-minutes at 3.5 CPU seconds a simulated ns. The
+clean-clone CI run C7 (commit 07a4a7e, 70.7 minutes) and the runs of the change that followed it gave the
+costs below, each with one thread and up to seven other runs beside it.
+
+| bench | budget (core-minutes) | measured (core-minutes) | run | what sets it |
+|---|---|---|---|---|
+| search, 5 corners | 320 | 248 | C7 | 2.44 to 2.85 s a ns over 1,102 ns a corner |
+| sleep | 50 | 42 | L1 | about 800 busy ns at 3.2 s a ns; the 100 us with the clock stopped take a few hundred steps of up to 2 us |
+| power | 38 | 30 | C7 | 663 ns at 2.68 s a ns |
+| access | 7 | 4.4 | C7, A2 | 121 ns at 2.16 s a ns |
+| wake, 5 corners | 20 | 13.5 | C7 | 63 ns at 2.2 to 2.8 s a ns |
+| margin, 60 samples on the fixture | 90 | 92 | C7 | 79 ns at 1.0 to 1.4 s a ns, the fixture holding 39% of the macro's devices |
+| race sweeps | 40 | 46 | S2, W2 | 12 wakes a sleep_edge corner, 17 a wake_edge run (four runs); every point repeats the wake from VDDP at 0 V |
+| power_up, 2 corners | none | 20 | P1 | a 1 us ramp whose array resolves near 0.69 V and needs 200 ps steps there |
+
+The search pattern stays the longest single run, so the sign-off's wall time is that run plus the
+fault's reruns and pytest, as long as the other runs fit on the three cores left beside the five
+search runs. In C7 they did, with the margin samples ending 55 minutes into the run. The sleep bench of
+this change costs 9 minutes less than C7's, and the race sweeps and power_up add about 40 core-minutes,
+which fit in the same cores.
+
+The progress lines of the search bench (a `stop when time` every 10 ns, then `resume`) cost 1.2% more
+Newton iterations at tt (98,402 against 97,239, run S8), because ngspice restarts its step after each stop.
