@@ -56,17 +56,17 @@ nothing is extracted yet. The run that made each figure is named below the table
 | search_typical: wrong flags and addresses over the pattern | 0 | 0 errors over 54 cycles (17 writes, 33 searches, an idle cycle) | tt | S7 | met |
 | search_count (project): searches the pattern made | at least 32 | 33 | tt | S7 | met |
 | search_corners: the same pattern at every corner, extracted array | 0 | 0 errors at tt, ss_cold, ff_hot, sf_cold and fs_hot, each over the whole pattern | every | S7 | met on the schematic; the extracted array waits for the layout (pending key layout) |
-| access_slow: CLK at the macro's pin to the last hit flag settled, ss_cold, extracted | at most 8 ns | 11.53 ns (HITANY and HITADDR 11.84 ns), errors 0 | ss_cold | A2 | not met after three recorded attempts (notes/access_time.md) |
-| sense_margin: match line against REF at each latch's decision, less its offset, worst of the samples | at least 120 mV | 428.3 mV (ff_hot), 400.9 mV (ss_cold) on the fixture, 30 mismatch samples a corner, the break next to the foot read after a hit, flags right in each; on the whole macro, after a miss only, 467.0 and 402.1 mV | ff_hot, ss_cold | F2, C7; M4, M5 | met |
+| access_slow: CLK at the macro's pin to the last hit flag settled, ss_cold, extracted | at most 8 ns | 11.53 ns (HITANY and HITADDR 11.84 ns), errors 0 | ss_cold | A2, C8 | not met after three recorded attempts (notes/access_time.md) |
+| sense_margin: match line against REF at each latch's decision, less its offset, worst of the samples | at least 120 mV | 428.3 mV (ff_hot), 400.9 mV (ss_cold) on the fixture, 30 mismatch samples a corner, the break next to the foot read after a hit, flags right in each; on the whole macro, after a miss only, 467.0 and 402.1 mV | ff_hot, ss_cold | F2, C8; M4, M5 | met |
 | wake: SLEEP falling to the first correct flags | at most 40 ns | 26.78, 31.89, 24.99, 29.47, 25.83 ns | tt, ss_cold, ff_hot, sf_cold, fs_hot | A1 | met |
 | wake_start (project): VDDP when SLEEP falls | at most 50 mV | 0.31, 0.74, 1.15, 0.15, 0.39 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot | A1 | met |
-| sleep_current: mean supply current over the last 100 ns of 220 ns of clocked sleep, after 100 us asleep with the clock stopped | at most 2 uA (stretch 1 uA) | 0.890 uA (0.805 uA with the clock stopped, VDDP 29.61 mV); the long-sleep deck draws 0.931 uA at the same VDDP, a gap not yet explained (pending sleep_level_gap) | ff_hot | L1 | met, stretch met |
-| sleep_retention: own-key misses and same-count neighbour-key hits after the wake | 0 | 0 over 16 words and 16 neighbour keys | ff_hot | L1 | met |
-| sleep_last_write (project): the word written at the edge before SLEEP rose | 0 | 0 (preloaded 0x277, written and read back 0xD88) | ff_hot | L1 | met |
-| sleep_edge (project): words neither wholly old nor wholly new when SLEEP rises across a write's edge, 12 points | 0 | 0 at each (9, 7 and 7 of 12 writes taken whole, the rest refused whole) | ss_cold, sf_cold, ff_hot | S2 | met |
-| wake_edge (project): writes at a first edge across READY's crossing and between the release and READY, neither refused whole nor whole | 0 | 0 at each (4, 6 and 6 of 17 taken) | ss_cold, ff_hot, sf_cold | W2 | met |
-| wake_edge_search (project): searches at such an edge whose flags are neither all 0 nor right | 0 | 0 (5 of 17 taken) | ss_cold | W2 | met |
-| power_up (project): a 1 us supply ramp with SLEEP high comes up asleep with the header off and no crowbar, then wakes, writes and searches right | 0 | 0 at each (0.017 and 0.954 uA after the ramp) | ss_cold, ff_hot | P1 | met |
+| sleep_current: mean supply current over the last 100 ns of 220 ns of clocked sleep, after 100 us asleep with the clock stopped | at most 2 uA (stretch 1 uA) | 0.890 uA (0.805 uA with the clock stopped, VDDP 29.61 mV); the long-sleep deck draws 0.931 uA at the same VDDP, a gap not yet explained (pending sleep_level_gap) | ff_hot | L1, C8 | met, stretch met |
+| sleep_retention: own-key misses and same-count neighbour-key hits after the wake | 0 | 0 over 16 words and 16 neighbour keys | ff_hot | L1, C8 | met |
+| sleep_last_write (project): the word written at the edge before SLEEP rose | 0 | 0 (preloaded 0x277, written and read back 0xD88) | ff_hot | L1, C8 | met |
+| sleep_edge (project): words neither wholly old nor wholly new when SLEEP rises across a write's edge, 12 points | 0 | 0 at each (9, 7 and 7 of 12 writes taken whole, the rest refused whole) | ss_cold, sf_cold, ff_hot | S2, C8 | met |
+| wake_edge (project): writes at a first edge across READY's crossing and between the release and READY, neither refused whole nor whole | 0 | 0 at each (4, 6 and 6 of 17 taken) | ss_cold, ff_hot, sf_cold | W2, C8 | met |
+| wake_edge_search (project): searches at such an edge whose flags are neither all 0 nor right | 0 | 0 (5 of 17 taken) | ss_cold | W2, C8 | met |
+| power_up (project): a 1 us supply ramp with SLEEP high comes up asleep with the header off and no crowbar, then wakes, writes and searches right | 0 | 0 at each (0.017 and 0.954 uA after the ramp) | ss_cold, ff_hot | P1, C8 | met |
 | active_power: 32 random searches at 50 MHz into 10 fF | at most 0.3 mW | 0.202 mW (4.04 pJ a search), errors 0 | tt | A1 | met |
 | planted fault tests/faults/popcount_stuck.patch (count bit 1 stuck at 0) | must fail wake | the first search (0x6B1, count 6) misses word 5, t_wake_ns 46.80 at tt (A1F); caught at the wake row's corners in C3 | tt, every | A1F, C3 | caught |
 | model_energy, model_fraction, test_bench, test_transistor, flow_setup, flow_hold, flow_drc | | | | | not built yet (third milestone) |
@@ -123,6 +123,13 @@ S1 and W1, `signoff sim signoff/kompa.toml sleep_edge --corner C` (and wake_edge
 of commit 52444c6 standing in a working copy of the configuration, with other ngspice runs on the machine:
 sleep_edge 12.6 (ss_cold), 14.2 (ff_hot) and 13.2 minutes (sf_cold), wake_edge 5.2 (ss_cold) and 8.0
 minutes (ff_hot). The benches and their fixture are described in notes/race_benches.md.
+
+C8, the clean-clone CI run of commit 44bc338 (`bash .ci/run` with CI=true, an empty HOME and no standard
+input, shared/ beside it, nothing else on the machine): 19 tests passed, and `signoff run` ended SIGNOFF
+OPEN with 14 of its 22 rows met, every row of this change among them (sleep_current 0.8902 uA,
+sleep_retention and sleep_last_write 0, access 11.5277 ns, sense_margin 400.857 mV at worst, wake_edge,
+wake_edge_search, sleep_edge and power_up 0 at their corners), and the fault caught, in 77.4 minutes.
+The commit after it changes only the README, notes and signoff/pending's rows with no colon.
 
 C7, the clean-clone CI run of commit 07a4a7e (`bash .ci/run` with CI=true, an empty HOME and no standard
 input, shared/ beside it, nothing else on the machine): 18 tests passed, and `signoff run` ended SIGNOFF
@@ -202,27 +209,30 @@ into tests/cases/ by scripts/gen_cases.py, and benches/post.py prints the figure
 
 ## Run cost
 
-Each bench's cost, measured on this machine (ngspice-45, one thread a run, 8 cores). The wall times of
-C7 are with seven other runs beside each, where a Newton iteration costs about twice what it costs alone.
-The budget is the line of the plan's simulation budget, in core-minutes at 3.5 s a simulated ns.
+Each bench's cost in the clean-clone CI run C8 (commit 44bc338), measured on this machine (ngspice-45,
+one thread a run, 8 cores, seven other runs beside each for most of the run, where a Newton iteration
+costs about twice what it costs alone). CPU seconds are ngspice's own (`rusage`) where the deck prints
+them, wall seconds otherwise. The budget is the line of the plan's simulation budget, in core-minutes at
+3.5 s a simulated ns.
 
-| bench | simulated ns a run | runs | wall a run | s a simulated ns | core-minutes | budget | run |
-|---|---|---|---|---|---|---|---|
-| search | 1,102 | 5 corners | 44.8 to 52.4 min | 2.44 to 2.85 | 248 | 320 | C7 |
-| search at tt, `make search` | 1,102 | 1 | 50.5 min | 2.74 | 51 | | S8 |
-| sleep | 100,941 (about 800 busy) | ff_hot | 42.2 min | 3.2 a busy ns | 42 | 50 | L1 |
-| power | 663 | tt | 29.7 min | 2.68 | 30 | 38 | C7 |
-| access | 121 | ss_cold | 4.4 min | 2.16 | 4 | 7 | C7, A2 |
-| wake | 63 | 5 corners | 2.3 to 3.0 min | 2.2 to 2.8 | 13 | 20 | C7 |
-| margin, on its fixture | 79 | 60 samples | 77 to 110 s | 1.0 to 1.4 | 92 | 90 | C7 |
-| sleep_edge | 12 wakes of about 20 ns | 3 corners | 4.3 to 4.8 min | | 14 | 40 for both race benches | S2 |
-| wake_edge, wake_edge_search | 17 wakes of about 25 ns | 4 runs | 7.2 to 10.3 min | | 33 | | W2 |
-| power_up | 1,280 (about 80 busy) | ss_cold, ff_hot | 10.1 min | | 20 | none | P1 |
+| bench | simulated ns a run | runs | wall a run | CPU s a simulated ns | core-minutes | budget |
+|---|---|---|---|---|---|---|
+| search | 1,102 | 5 corners | 44.7 to 53.6 min | 2.42 to 2.91 | 252 | 320 |
+| sleep | 100,941 (about 800 busy) | ff_hot | 42.5 min | 3.2 a busy ns | 42 | 50 |
+| power | 663 | tt | 30.1 min | 2.71 | 30 | 38 |
+| access | 121 | ss_cold | 4.5 min | 2.18 | 4.5 | 7 |
+| wake | 63 | 5 corners | 2.3 to 3.0 min | 2.2 to 2.9 (wall) | 13 | 20 |
+| margin, on its fixture | 79 | 60 samples | 84 to 110 s | 1.1 to 1.4 (wall) | 98 | 90 |
+| sleep_edge | 12 wakes of about 20 ns | 3 corners | 4.9 to 5.0 min | | 15 | 40 for the race sweeps |
+| wake_edge, wake_edge_search | 17 wakes of about 25 ns | 4 runs | 7.9 to 10.5 min | | 35 | |
+| power_up | 1,280 (about 80 busy) | ss_cold, ff_hot | 11.3 to 11.4 min | | 23 | none |
 
-The whole sign-off took 70.7 minutes in C7, with CI's aim of 30 out of reach at this simulator's cost
-(the five search runs alone need about 45 minutes of eight cores). notes/sim_speed.md compares each bench
-with its budget. trtol 20 or 12 would cut the iterations by a quarter, but they stopped the search deck
-(signoff/pending, trtol).
+`make search` alone at tt (run S8) took 50.5 minutes, 3,023 CPU seconds (2.74 a simulated ns). The whole
+sign-off took 77.4 minutes in C8: pytest 8.1 (the write-select block bench, 860 simulated ns, sets it),
+the spec's runs side by side 3,993 s, the fault's reruns 161 s. CI's aim of 30 minutes is out of reach at
+this simulator's cost (the five search runs alone need about 45 minutes of eight cores).
+notes/sim_speed.md compares each bench with its budget. trtol 20 or 12 would cut the iterations by a
+quarter, but they stopped the search deck (signoff/pending, trtol).
 
 ![The search pattern at tt](doc/fig/search_tt.png)
 

@@ -125,3 +125,10 @@ which fit in the same cores.
 
 The progress lines of the search bench (a `stop when time` every 10 ns, then `resume`) cost 1.2% more
 Newton iterations at tt (98,402 against 97,239, run S8), because ngspice restarts its step after each stop.
+
+The clean-clone run C8 of the change (commit 44bc338) took 77.4 minutes. Its bench costs are within 5% of
+the table above, except the margin samples (98 core-minutes) and power_up (23), and they are the README's
+Run cost table. pytest took 8.1 minutes against 2.0 in C7, because the write-select block bench
+(benches/blocks/kompa_wsel_tb.sp, 860 simulated ns of the header, timing block and decoder) runs at tt
+among the block tests. A shorter address sequence there is the first saving to take if the sign-off
+nears 90 minutes.
