@@ -205,7 +205,7 @@ into tests/cases/ by scripts/gen_cases.py, and benches/post.py prints the figure
 | power | power.sp | 32 back-to-back random searches at 50 MHz, mean power of the macro's supply from the first search's edge to the edge after the last |
 | power_up | power_up.sp | VDD ramped from 0 V in 1 us with SLEEP high and no .ic; state and current after the ramp, then a wake, a write and two searches (notes/power_up.md) |
 | margin | margin_fix.sp | on its fixture, a search that hits the foot-side row, then the measured search; each count-passed latch read at its decision, then its offset found (notes/margin_fixture.md) |
-| sleep_edge, wake_edge, wake_edge_search | sleep_edge.sp, wake_edge.sp, wake_edge_search.sp | on the race fixture, SLEEP's rise across a write's edge, and the first edge after a wake across READY's crossing (notes/race_benches.md) |
+| sleep_edge, wake_edge, wake_edge_search | sleep_edge.sp, wake_edge.sp, wake_edge_search.sp (both with the sweep wake_edge_sweep.sp) | on the race fixture, SLEEP's rise across a write's edge, and the first edge after a wake across READY's crossing (notes/race_benches.md) |
 
 ## Run cost
 
@@ -287,7 +287,7 @@ OPEN: what failed is on the pending list.
 | folder | what |
 |---|---|
 | spice/ | one hand-written block a file, and kompa_top |
-| benches/ | search.sp, access.sp, wake.sp, sleep.sp, power.sp and power_up.sp on the macro; margin_fix.sp on the fixture kompa_marginfix.sp; sleep_edge.sp, wake_edge.sp and wake_edge_search.sp on the fixture kompa_race.sp; kompa_dut.sp (the macro as every macro bench instantiates it), post.py (figures from waveforms); write.sp is a draft of the first attempt, not in the sign-off configuration |
+| benches/ | search.sp, access.sp, wake.sp, sleep.sp, power.sp and power_up.sp on the macro; margin_fix.sp on the fixture kompa_marginfix.sp; sleep_edge.sp, wake_edge.sp and wake_edge_search.sp (their shared sweep wake_edge_sweep.sp) on the fixture kompa_race.sp; kompa_dut.sp (the macro as every macro bench instantiates it), post.py (figures from waveforms); write.sp is a draft of the first attempt, not in the sign-off configuration |
 | benches/blocks/ | a block bench for each block, each deciding BLOCK PASS or BLOCK FAIL, and kompa_vddp_sleep.sp (the long-sleep level of VDDP) |
 | signoff/ | kompa.toml (the configuration), kompa.limits.toml (the locked specification), pending |
 | scripts/ | kompa_cases.py (the macro's function and stimulus), gen_cases.py (the benches' stimuli, expected results and the core bench's contents), runblock |

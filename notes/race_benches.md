@@ -39,7 +39,9 @@ The release is RSTB's rise through half the supply, and READY's crossing is READ
 VDDP in the same run. Every edge position is the rise of CLK at the macro's pin through half the supply,
 given in ps from READY's crossing.
 
-Each deck runs 17 wakes, one after the other in `.control`:
+Each deck sets its command and data sources and `.csparam search` (0 or 1), and includes the sweep that both
+share (benches/wake_edge_sweep.sp): the bench switch, the clock and SLEEP, the stored words, and the
+`.control` block. It runs 17 wakes, one after the other:
 1. The first edge at t0 + 10 ns, well after READY. The command must be taken there, so a fixture that
    refuses everything cannot pass. This run gives the release, READY's crossing and the delay of the
    bench's clock buffer, from which the deck places every later edge.
