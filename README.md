@@ -129,7 +129,7 @@ input, shared/ beside it, nothing else on the machine): 19 tests passed, and `si
 OPEN with 14 of its 22 rows met, every row of this change among them (sleep_current 0.8902 uA,
 sleep_retention and sleep_last_write 0, access 11.5277 ns, sense_margin 400.857 mV at worst, wake_edge,
 wake_edge_search, sleep_edge and power_up 0 at their corners), and the fault caught, in 77.4 minutes.
-The commit after it changes only the README, notes and signoff/pending's rows with no colon.
+C9, the same run of commit 08a2a72 (wake_edge and wake_edge_search on one shared sweep), ended the same way, with the same figures, in 78.7 minutes (pytest 10.3, the spec's runs 3,949 s, the fault's reruns 150 s). The commit after it changes only the README.
 
 C7, the clean-clone CI run of commit 07a4a7e (`bash .ci/run` with CI=true, an empty HOME and no standard
 input, shared/ beside it, nothing else on the machine): 18 tests passed, and `signoff run` ended SIGNOFF
